@@ -1,0 +1,19 @@
+* swing: each integrator's differential output against the filter's output at 0.9 MHz, centre code
+* (design-review F5: after dynamic-range scaling no amplifier swings more than the output near the edge).
+.include ../spice/tournel_filter.spice
+.include fixture.spice
+ven en 0 {vdd}
+vsig vdiff 0 dc 0 ac 1
+.save v(outp) v(outn) v(xf.xcore.y1p) v(xf.xcore.y1n) v(xf.xcore.y2p) v(xf.xcore.y2n)
+.ac lin 1 0.9meg 0.9meg
+.control
+run
+let y3 = mag(v(outp)-v(outn))
+let swing1 = mag(v(xf.xcore.y1p)-v(xf.xcore.y1n))/y3
+let swing2 = mag(v(xf.xcore.y2p)-v(xf.xcore.y2n))/y3
+let swing_ratio = swing1[0]
+print swing_ratio
+let swing_ratio = swing2[0]
+print swing_ratio
+.endc
+.end

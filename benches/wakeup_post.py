@@ -1,0 +1,25 @@
+"""Wake-up time of the wakeup deck: reads wakeup.raw in $SIGNOFF_DIR and prints t_wake_us.
+
+t_wake runs from EN rising to the latest of: the output CM staying within 20 mV of final, the differential
+output staying within 5 mV of final, and the release of the capacitors' reset switches. A record that never
+releases, never settles or is unreadable is an error (non-zero exit), never a figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tournel import extract, rawfile  # noqa: E402
+
+
+def main():
+    plot = rawfile.read(Path(os.environ["SIGNOFF_DIR"]) / "wakeup.raw")[0]
+    t = plot["time"]
+    t_wake = extract.wake_time(t, plot["v(outp)"], plot["v(outn)"], plot["v(en)"],
+                               released=plot["v(xf.xcore.rstb)"], cm_tol=0.020, dm_tol=0.005)
+    print(f"t_wake_us = {t_wake * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main()
