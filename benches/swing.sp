@@ -9,11 +9,9 @@ vsig vdiff 0 dc 0 ac 1
 .control
 run
 let y3 = mag(v(outp)-v(outn))
-let swing1 = mag(v(xf.xcore.y1p)-v(xf.xcore.y1n))/y3
-let swing2 = mag(v(xf.xcore.y2p)-v(xf.xcore.y2n))/y3
-let swing_ratio = swing1[0]
+let swing_ratio = mag(v(xf.xcore.y1p)-v(xf.xcore.y1n))/y3
 print swing_ratio
-let swing_ratio = swing2[0]
+let swing_ratio = mag(v(xf.xcore.y2p)-v(xf.xcore.y2n))/y3
 print swing_ratio
 .endc
 .end

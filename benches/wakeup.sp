@@ -12,9 +12,5 @@ vsig vdiff 0 0
 run
 set filetype=binary
 write wakeup.raw v(outp) v(outn) v(en) v(xf.xcore.rstb) v(vcm)
-meas tran t_en when v(en)={vdd/2} rise=1
-meas tran t_rel when v(xf.xcore.rstb)={vdd/2} rise=1
-let t_release_us = (t_rel - t_en)*1e6
-print t_release_us
 .endc
 .end

@@ -8,7 +8,9 @@
 * c       integrating capacitance at the centre trim code (farads)
 * rz      phase-lead resistor in series with each integrating capacitor (ohms): its zero at 1/(2 pi rz c)
 *         cancels the excess phase of the amplifier's finite bandwidth, which otherwise raises the Q of the
-*         ladder's complex poles and the passband ripple (second review of the plan, case 2)
+*         ladder's complex poles and the passband ripple (second review of the plan, case 2). The channel
+*         uses 200 ohm with 12.70 pF (291 ohm with 8.73 pF): swept at tt, 27 C, 1.8 V against the amplifier's
+*         51 MHz, it gives a 0.500 dB ripple with the edge at 1.002 MHz at the centre code (design notes)
 *
 * The amplifier's side A is inp -> outn, so the P half (output op) sums at the amplifier's inn.
 .subckt tournel_integ ip in op on cmo cmi vbn vbp pdb rst rstb th0 th1 th2 th3 th4 th5 th6 vdd vss

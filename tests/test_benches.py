@@ -11,15 +11,15 @@ def resistor_lengths(text):
 
 
 def test_cmloop_uses_the_core_resistors():
-    """The cmloop deck rebuilds each integrator's surroundings; its resistors must be the filter's own."""
+    """The integrator fixture rebuilds each integrator's surroundings; its resistors must be the filter's own."""
     core = resistor_lengths((ROOT / "spice/tournel_core.spice").read_text())
-    bench = resistor_lengths((ROOT / "benches/cmloop.sp").read_text())
+    bench = resistor_lengths((ROOT / "benches/integrators.spice").read_text())
     assert core and bench == core
 
 
 def test_integrator_capacitors_match():
-    """The cmloop deck's integrators take the core's capacitances and phase-lead resistors."""
+    """The fixture's integrators take the core's capacitances and phase-lead resistors."""
     pattern = r"tournel_integ\s+c=([\d.]+p) rz=(\S+)"
     core = set(re.findall(pattern, (ROOT / "spice/tournel_core.spice").read_text().replace("\n+", " ")))
-    bench = set(re.findall(pattern, (ROOT / "benches/cmloop.sp").read_text()))
+    bench = set(re.findall(pattern, (ROOT / "benches/integrators.spice").read_text()))
     assert bench == core, (bench, core)
