@@ -12,7 +12,7 @@ xpdb en vss vss vdd vdd pdb sky130_fd_sc_hd__buf_16
 * (a -> inv_16 -> 4 x inv_16). Four inv_16 a rail make 1 pF edges short (about 0.15 ns to mid-rail at tt), which
 * keeps the corner-dependent N/P imbalance small; the inv_16 pre-driver makes rst's extra stage short; the
 * cross-coupled inv_4 pair pulls the two rails' crossings together. Simulated release skew (rstb rise minus
-* rst fall at mid-rail, 1 pF each): -38 to +63 ps over the five corners.
+* rst fall at mid-rail, 1 pF each, bias bench of run S1): -58 to +53 ps over the five corners.
 xna en ok vss vss vdd vdd a sky130_fd_sc_hd__nand2_4
 xpre a vss vss vdd vdd b sky130_fd_sc_hd__inv_16
 xr0 b vss vss vdd vdd rst sky130_fd_sc_hd__inv_16

@@ -133,7 +133,7 @@ amplifier's footer density (2.2 uA per um at ff_hot), so the detectors and the r
 ## 7. Wake-up
 
 EN switches the bias and the amplifiers on at once (pdb); the capacitors stay shorted, so each amplifier sits
-at its trip point in unity feedback while the bias settles (VCM within 10 mV by 0.08 to 0.15 us, bias bench).
+at its trip point in unity feedback while the bias settles (VCM within 10 mV by 0.08 to 0.16 us, bias bench).
 `ok` rises when the reference is present (a current comparison on its mirror) and a delay made by a 2.5 uA copy
 of the reference charging 1.62 pF has passed: 0.43 to 0.54 us after EN over the corners (bias bench, run S1;
 budget 0.7 us). A late reference holds `ok` low until it arrives (`lateref`: release 0.43 to 0.54 us after the
@@ -144,6 +144,6 @@ the row counts the later of the settling and the release of the reset switches (
 ## 8. What this cut leaves open
 
 The passband edge at sf_cold and ff_hot -40 C, the ripple at the 1.62 V corners, the amplifier's 50 dB and its
-40 MHz at the cold corners, integrator 2's swing at ss_cold, the stretch noise row (213 to 366 uVrms: the
-minimum-size stacked input inverters dominate), and the parts not built yet (layout, extraction, model, the
+40 MHz at the cold corners, integrator 2's swing at ss_cold, the stretch noise row (213 to 366 uVrms; the
+minimum-size stacked input inverters are the suspects, the split of the noise not yet simulated), and the parts not built yet (layout, extraction, model, the
 logic's RTL flow, datasheet) are on the open-items list with their figures.
