@@ -52,13 +52,7 @@ cln yn vss 2p
 .ends fix_integ3
 
 * the channel's own bias and logic, enabled at the centre code, shared by the integrators
-vdd vdd 0 {vdd}
-vref rsup 0 {vdd}
-iref rsup iref 10u
+.include supplies.spice
 ven en 0 {vdd}
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 0
 xbias iref en vcm vbn vbp ok vdd 0 tournel_bias
 xctrl en ok trim0 trim1 trim2 pdb rst rstb th0 th1 th2 th3 th4 th5 th6 vdd 0 tournel_ctrl
-ebuf cm 0 vcm 0 1

@@ -7,7 +7,7 @@
 * resistor string sits at one potential, and the amplifiers' vbp cascodes are off; ok is low.
 * No start-up kick: nothing here has a zero-current state (the replica is self-biased and always conducts, the
 * mirrors are driven by the external reference), and releasing the parked nodes is the start.
-* Sizes in um. Figures quoted are from /work/runs/bias (tt 1.8 V 27 C unless named).
+* Sizes in um. Figures quoted are from the bias bench (benches/bias.sp), tt 1.8 V 27 C unless named.
 .subckt tournel_bias iref en vcm vbn vbp ok vdd vss
 * --- local enable buffer: enb high and enp low in power-down. Standard nfet, hvt pfet, short: logic only,
 * --- small gate loads, hvt keeps the off pfet's leakage at ff_hot/fs_hot to pA (std pfet leaked 17 nA)

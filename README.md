@@ -85,7 +85,8 @@ Other targets:
   `tournel_integ`, `tournel_core`, `tournel_filter`.
 - `benches/`: plain ngspice decks (`cm`, `cmloop`, `wakeup`, `supply`, `powerdown`, `hd3`, `noise`, and the
   project's `amp`, `bias`, `cmstep`, `swing`, `lateref`, `latch`), the specification's bench
-  (`fixture.spice`), each integrator in the filter's conditions (`integrators.spice`), the trim-search command
+  (`fixture.spice`, with the supplies, reference and trim pins in `supplies.spice`), each integrator in the
+  filter's conditions (`integrators.spice`), the trim-search command
   (`passband.py`) and the scripts that read raw files after a deck (`*_post.py`).
 - `tournel/`: the raw-file reader, the extractors (passband edge and ripple, settling, wake-up, HD3,
   integrated noise) and the trim-code choice; tests in `tests/`, their inputs in `tests/cases/` beside their
