@@ -11,7 +11,7 @@ SAMPLES := $(if $(filter 1,$(MC)),40,0)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/tournel_amp.gds
 
-.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings model datasheet clean
+.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings ctrl model datasheet clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
@@ -51,6 +51,11 @@ extract: layout
 # each block's shortest bench once at the four crossings; outside CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the logic through the stock flow (build/flow), and its routed netlist written as spice/tournel_ctrl.spice
+ctrl:
+	flow/run.sh build/flow
+	$(PYTHON) flow/netlist_to_spice.py build/flow/results/sky130hd/tournel_ctrl/base/6_final.v
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
