@@ -16,7 +16,7 @@ set_timing_derate -late -net_delay 1.05
 # en and the trim from the receiver's logic
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
 
-# loads in pF. rst and rstb: 1 pF each, the load of the task (the six banks' reset switches and wiring); their
+# loads in pF. rst and rstb: 1 pF each, the six banks' reset switches with the wiring across the channel; their
 # gates alone are 23 and 48 fF (ctrl_load bench at tt)
 set_load 1.0 [get_ports {rst rstb}]
 # th: six banks' unit switches and their inverters, 22 fF of gates (ctrl_load), and an allowance for the wiring
