@@ -114,11 +114,18 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - model_edge
      - no figure: open item ``model``
    * - F15
-     - logic with no clock is not timed
+     - logic with no clock is not timed: the stock flow with no clock reports a worst slack of 1e+39 ("INF", no
+       path), which a figure of slack would read as a pass
      - high
-     - not built yet: the RTL and its flow are the next issue
-     - logic_setup_slack, logic_hold_slack
-     - no figure: open item ``logic_flow``
+     - a virtual clock of 10 ns in ``flow/tournel_ctrl.sdc`` with port-to-port input and output delays (3 ns max
+       outside the block at each side), 5 % derate, CORNERS = slow fast; ``flow/report.tcl`` lists every
+       output's worst path at each corner, and ctrl_flow stops when any output has no path or a report is
+       missing
+     - rows logic_setup_slack, logic_hold_slack, logic_route (ctrl_flow); logic_bench, logic_reset
+       (ctrl_sim, Icarus); planted fault ``tests/faults/thermometer_off_by_one.patch`` with
+       ``fails = "spec:logic_bench"``; with the clock taken out of a copy's SDC, ctrl_flow exits 1 (design
+       failures, "The logic through the stock flow")
+     - RUN_S3_F15
    * - F16
      - the drawn amplifier left the channel on its schematic
      - high

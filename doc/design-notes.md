@@ -213,3 +213,28 @@ delay capacitor's high corner meets the highest supply (design failures). Open, 
 ff_hot (out of reach with the trim allowed), the amplifier's 50 dB at ff_hot and fs_hot, the ripple at the hot
 corners and ss_cold -40 C, integrator swing at ss_cold, the rail's ripple at the 1.62 V cold corners; not built:
 the model, the logic's RTL flow and the datasheet.
+
+## 12. Logic
+
+`rtl/tournel_ctrl.sv` is combinational: pdb = en; rstb = en and ok, rst its complement, so the capacitors stay
+shorted until `ok` while EN is high and are shorted again at once when EN falls; th_i = code > i with code =
+4 trim2 + 2 trim1 + trim0, with no dependence on EN, so the trim holds in power-down. The self-checking bench
+`rtl/tb_tournel_ctrl.sv` holds its own reference model and runs every trim code through every order of EN and
+`ok` edges, `ok` toggling while EN is low, and a start from unknown inputs; it counts mismatches and any x or z
+on an output at a check after EN falls (ctrl_sim: 2792 checks, 1424 of them with EN low).
+
+`flow/run.sh` runs the stock OpenROAD flow on sky130hd into `build/flow` with CORNERS = slow fast: ss_n40C_1v60
+(at 1.6 V the kit's ss cells are slower cold than hot) and ff_n40C_1v95, the fastest Liberty the kit ships, 30 mV
+short of the channel's 1.98 V. The SDC (`flow/tournel_ctrl.sdc`) gives a virtual clock of 10 ns with 3 ns of
+input and output delay outside the block at each side, a 5 % derate, inputs driven by inv_1, 1 pF on rst and
+rstb (the six banks' reset switches, 23 and 48 fF of gates by ctrl_load, and their wiring) and 0.2 pF on each th.
+`flow/report.tcl` writes each output's worst setup and hold path at each corner, and ctrl_flow stops on an output
+with no path (design-review F15). The die is 80 by 80 um with a 10 um margin: from utilisation alone the core is
+20 um wide and the met4 straps stop the power grid.
+
+`flow/netlist_to_spice.py` writes the routed `6_final.v` as `spice/tournel_ctrl.spice`: 23 kit cells (rst and
+rstb on buf_16, six clkdlybuf4s15_1 that the hold repair put on the inputs), cells with no devices dropped, kit
+pin order, power to vdd and vss. ctrl_flow writes it again from each run and the row logic_cell_current compares
+it with the committed file; ctrl_truth runs the cell on transistors through its 32 input vectors at every corner
+with the SDC's loads. With the routed cell rst falls 0.3 to 0.7 ns before rstb rises (the hand-written cell
+held them within 0.02 ns); wake-up and the late-reference rows read the same to 2 ns.

@@ -217,3 +217,34 @@ in ngspice on the kit's models; the run that gave each is named.
   C (vdd - v_trip) / 2 uA, so the MIM's high corner (+11.5 %) and the highest supply add up; the locked corners
   never pair them. The wake-up itself keeps its margin (1.5 us). Not mended yet: a delay that tracks the supply
   (a trip at a fixed fraction of vdd) would hold it; listed here and in the issue's note.
+
+## The logic through the stock flow (tournel_ctrl)
+
+- **A port slew limit stopped the stock flow.** With `set_max_transition 1.5` in the SDC, the flow stopped in
+  global placement (3_3_place_gp, repair_design) with `[CRITICAL RSZ-2008] buffering pin output8/X: wire step
+  options empty`. Cause: rst and rstb carry 1 pF each as a lumped port load that no buffer can split, and buf_16,
+  the largest single cell, gives 1.496 ns into 1 pF at ss_100C_1v60 before any wire (buf_12 1.69 ns, buf_8
+  2.39 ns; OpenSTA on a one-cell netlist, 5 % late derate). Fix: no port slew limit; the Liberty limits hold (the
+  finish report lists no slew, capacitance or fanout violation). rst and rstb are driven by buf_16, 2.01 ns edges
+  at ss_n40C_1v60 into 1 pF (ctrl_flow, slow setup report).
+- **The first slow corner was not the slowest.** The flow first took ss_100C_1v60 as its slow Liberty. At 1.6 V
+  the kit's ss cells are slower cold: buf_8 into 1 pF takes 2.64 ns at ss_n40C_1v60 and 1.92 ns at ss_100C_1v60
+  (OpenSTA, one cell). Cause: temperature inversion at low supply; the channel's own slow corner is ss at -40 C
+  and 1.62 V. Fix: SLOW_LIB_FILES = ss_n40C_1v60 (ff_n40C_1v95 stays the fast one, the fastest the kit ships; its
+  1.95 V is short of the channel's 1.98 V). The flow then sized rst and rstb up to buf_16; setup slack 1.21 ns,
+  hold 0.51 ns (ctrl_flow).
+- **The netlist writer read an escaped name as a bus.** `flow/netlist_to_spice.py` took `wire \n[1] ;` for a
+  bus declaration (tests/test_ctrl.py on tests/cases/ctrl_small.v). Cause: any `[` in a declaration was read as
+  a range. Fix: only a range right after the keyword is a bus; escaped names are written with `_` for other
+  characters, and two names that SPICE would read as one are an error (tested).
+- **Measured, not a failure: the outputs' gate load is far under the flow's.** ctrl_load (`signoff sim
+  signoff/tournel.toml ctrl_load --corner tt`) reads 23.4 fF of gates on rst, 47.7 fF on rstb, 21.6 fF on each
+  th and 2.7 fF on pdb. The SDC keeps 1 pF on rst and rstb (switches and the wiring across six banks, with
+  margin) and 0.2 pF on each th, 0.05 pF on pdb (gates and a wiring allowance, not measured: the channel has no
+  layout). With these loads the generated cell's rst falls 0.3 to 0.7 ns before rstb rises, where the
+  hand-written cell held the two within 0.02 ns; wakeup and lateref read the same to 2 ns at all five corners
+  with either cell, powerdown 0.683 against 0.686 uA at ff_hot.
+- **Guard shown: no clock reads as an infinite slack.** With the virtual clock and port delays taken out of a
+  copy's SDC, the stock flow runs to the end and reports a worst slack of 1e+39 ("INF", report_checks "No paths
+  found."); ctrl_flow stops with "the setup report at the slow corner has no path" and exit 1 (design-review
+  F15).
