@@ -11,7 +11,7 @@ SAMPLES := $(if $(filter 1,$(MC)),40,0)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/tournel_amp.gds
 
-.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings model datasheet clean
+.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings model twotone spectrum datasheet clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
@@ -52,7 +52,20 @@ extract: layout
 crossings:
 	$(PYTHON) benches/crossings.py
 
-model datasheet:
+# the verilog-a model compiled, then against the transistors at the passband row's code (CORNER=all: every corner)
+model: layout
+	@mkdir -p build/model
+	openvaf model/tournel.va -o build/model/tournel.osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/sim | tee build/model/model.log
+	@! grep -q "^row model_edge, \(missed\|not measured\)" build/model/model.log
+
+# records on the model alone, its parameters fitted at tt by the model bench's code; outside ci
+twotone spectrum: layout
+	@mkdir -p build/model
+	$(SIGNOFF) sim benches/model_records.toml $@ --corner tt --out build/model/$@_sim | tee build/model/$@.log
+	@test -s build/model/$@.txt
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
