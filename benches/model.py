@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import passband  # noqa: E402
 from tournel import model, rawfile  # noqa: E402
 
-# amplifier 3's load a side (design-review F4): the dc sweep that fits the clip
+# amplifier 3's load a side (design-review F4), where the clip is fitted
 RL_FIT = 6.7e3
 CL_FIT = 2.5e-12
 # the two-port fits span twice the passband; the capacitors are read at the edge

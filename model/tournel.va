@@ -1,14 +1,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// One integrator's amplifier, differential in and out, its output common mode held at vcm. vin and vout are
+// one integrator's amplifier, differential in and out, its output common mode held at vcm. vin and vout are
 // the integrator's p side less its n side; the p side is the amplifier's inn pin, so each half inverts:
 // inner stages:  x = av vin (1 + s/(2 pi fz)) / (1 + s/(2 pi fp))       (x in phase with the input; the zero is
 //                the miller capacitor's path forward)
 // output stage:  i(out) = gm x + go vout + co dvout/dt + iclip(vout)        into the amplifier
 // clip:          iclip(v) = gclip vsoft (softplus((v - vsw)/vsoft) - softplus((-v - vsw)/vsoft))
 // miller:        i(in)  = cf d(vin - x)/dt                                  into the amplifier
-// Each current is a differential one, split half into each side.
+// each current is a differential one, split half into each side
 `define AMPLIFIER(sp, sn, x, op, on) \
     I(x) <+ V(x) + ddt(V(x))/(`M_TWO_PI*fp) - av*(V(sp, sn) + ddt(V(sp, sn))/(`M_TWO_PI*fz)); \
     I(sp, sn) <+ 0.5*cf*ddt(V(sp, sn) - V(x)); \
