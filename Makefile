@@ -10,8 +10,11 @@ CORNERS := $(if $(filter all,$(CORNER)),$(ALL_CORNERS),$(CORNER))
 SAMPLES := $(if $(filter 1,$(MC)),40,0)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/tournel_amp.gds
+# a recipe piped into tee fails when its command does
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings ctrl model datasheet clean
+.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings ctrl model twotone spectrum records datasheet clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
@@ -57,8 +60,37 @@ ctrl:
 	flow/run.sh build/flow
 	$(PYTHON) flow/netlist_to_spice.py build/flow/results/sky130hd/tournel_ctrl/base/6_final.v
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# the verilog-a model compiled, then against the transistors at the passband row's code (CORNER=all: every corner)
+model: layout
+	@mkdir -p build/model
+	openvaf model/tournel.va -o build/model/tournel.osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/sim | tee build/model/model.log
+	@! grep -q "^row model_edge, \(missed\|not measured\)" build/model/model.log
+
+# records on the model alone, its parameters fitted at tt by the model bench's code; outside ci
+twotone spectrum: layout
+	@mkdir -p build/model && rm -f build/model/$@.txt
+	$(SIGNOFF) sim benches/model_records.toml $@ --corner tt --out build/model/$@_sim | tee build/model/$@.log
+	@test -s build/model/$@.txt
+
+# the model's records, both at tt
+records: twotone spectrum
+
+# doc/datasheet.md and its plots from the last `make signoff` (run there first when no report is present) and the
+# model's records; a report older than its sources is refused. RUN names the run in the datasheet.
+RUN ?= the last make signoff
+DATASHEET ?= doc/datasheet.md
+datasheet: build/model/twotone.txt build/model/spectrum.txt
+	@test -f build/signoff/tournel/report.json -a -f build/signoff/tournel_amp/report.json -a -f build/ampcm.log \
+		|| $(MAKE) signoff ampcm
+	@mkdir -p $(dir $(DATASHEET))
+	$(PYTHON) -m tournel.datasheet --out $(DATASHEET) --run "$(RUN)"
+
+build/model/twotone.txt:
+	$(MAKE) twotone
+
+build/model/spectrum.txt:
+	$(MAKE) spectrum
 
 clean:
 	rm -rf build
