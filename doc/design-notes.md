@@ -234,7 +234,7 @@ with no path (design-review F15). The die is 80 by 80 um with a 10 um margin: fr
 
 `flow/netlist_to_spice.py` writes the routed `6_final.v` as `spice/tournel_ctrl.spice`: 23 kit cells (rst and
 rstb on buf_16, six clkdlybuf4s15_1 that the hold repair put on the inputs), cells with no devices dropped, kit
-pin order, power to vdd and vss. ctrl_flow writes it again from each run and the row logic_cell_current compares
+pin order, power to vdd and vss. ctrl_flow writes it again from each run and the row logic_spice_up_to_date compares
 it with the committed file; ctrl_truth runs the cell on transistors through its 32 input vectors at every corner
 with the SDC's loads. With the routed cell rst falls 0.3 to 0.7 ns before rstb rises (the hand-written cell
 held them within 0.02 ns); wake-up and the late-reference rows read the same to 2 ns.
