@@ -108,11 +108,16 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - amp rows; supply_current; output_cm_mismatch; latch
      - 53.8 dB at tt but 44.3 at fs_hot (open item); supply, mismatch and latch met
    * - F14
-     - the model's ladder at nominal R and C
+     - the model's ladder at nominal R and C: with only the amplifier's parameters at the corner the model's
+       edge differs from the transistors' by about -19 % (ss_cold -40 C) to +28 % (ff_hot 85 C)
      - high
-     - not built yet: the model and its bench are the next issue
-     - model_edge
-     - no figure: open item ``model``
+     - the model bench simulates the kit's res_high_po at each length of the model's own ladder table and the
+       capacitor bank at the code, at the corner, the row's temperature and supply, and passes R and C to the
+       model; the amplifier is a fitted two-port (a gain and a pole alone read 2 to 3 % high, design failures)
+     - row model_edge (model bench, every corner); planted fault ``tests/faults/resistor_digits_swapped.patch``
+       (a resistor length's digits swapped in the channel's netlist, which the model's table does not share)
+       with ``fails = "spec:model_edge"``
+     - RUN_S3_F14
    * - F15
      - logic with no clock is not timed: the stock flow with no clock reports a worst slack of 1e+39 ("INF", no
        path), which a figure of slack would read as a pass

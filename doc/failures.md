@@ -248,3 +248,46 @@ in ngspice on the kit's models; the run that gave each is named.
   copy's SDC, the stock flow runs to the end and reports a worst slack of 1e+39 ("INF", report_checks "No paths
   found."); ctrl_flow stops with "the setup report at the slow corner has no path" and exit 1 (design-review
   F15).
+
+## The model (model/tournel.va, benches/model.py)
+
+- **A voltage amplifier fitted in amplifier 3's load put the model's edge 2 to 3 % high.** With each amplifier
+  as a gain and a pole from the amp bench's topology (53.8 dB, 70 MHz), the ladder at nominal R and C read 1.013
+  to 1.024 MHz by single-pole fits and 1.032 MHz with the measured gain itself, against 0.993 MHz on transistors
+  (tt, code 3; the ladder in numpy on the amp bench's AC). Cause: the amplifier is a transconductor whose output
+  conductance is negative (-67 uS at tt, the cross-coupled output cells) and whose 6 pF feedforward capacitor from
+  the second stage to the input loads the virtual ground as a Miller capacitor (-295 uS at 1 MHz). Its gain
+  follows its load: in the channel integrator 1's amplifier reads 66.4 dB and -150 deg at 1 MHz, integrator 3's
+  56.5 dB and -131 deg, against 53.8 dB and -93 deg in amplifier 3's load; dropping the input admittance alone
+  moves the edge -8.6 %. Fix: the model's amplifier is a two-port (inner stages' gain, pole and zero; output
+  transconductance, conductance and capacitance; the Miller capacitor; the clip), fitted from y11, y21 and y22
+  simulated at the corner with inputs and outputs held at VCM: +0.18 % at tt.
+- **The fitted two-port entered the integrators with the wrong sign.** The model bench read ff_hot at -12.6 %
+  (0.977 against 1.118 MHz, code 7) and tt at +0.47 %. Cause: the admittances were taken at the amplifier's pins,
+  and an integrator's p side is the amplifier's inn, so the model's amplifiers did not invert; an AC analysis
+  solves such a positive loop all the same, off by O(1/A). At ff_hot the ripple valley at 500 kHz sits at
+  -0.500 dB, so the edge jumped from the band edge to the valley. Fix: the output stage's current enters with +gm
+  in the integrator's terms, each half inverting: ff_hot +0.13 %.
+- **The single-pole inner stage made the model oscillate at 12.3 MHz.** The first `make twotone` (tt) read
+  2.25 Vpp for 0.8 Vpp asked, the output at the clip from the start and the spectrum's peak at 12.3 MHz. Cause:
+  the transistors' y21 has a zero near 16 MHz from the Miller capacitor's forward path (53 deg of lag at 10 MHz
+  against 88 for one pole); without it the integrators' loops had no margin, which AC does not show. Fix: a zero
+  in the inner stages, fitted with the pole by Levy's linearisation of y21 up to 2 MHz (within 5 % of the
+  transistors' y21 up to 30 MHz): the two-tone record then reads 0.788 Vpp.
+- **DC sweeps of the amplifier took 100 to 290 s under the sign-off's ngspice settings.** At tt every point of a
+  `dc` sweep fell to gmin stepping with `ngbehavior=hsa`; 290 s against 13 s without it, whatever itl2 or the
+  sweep's order. A sweep from -30 mV through zero of a lone amplifier with its gates held (amplifier 3's load)
+  ended on a second state with both outputs at 0.161 V (VCM 0.654 V). Fix: the clip is taken from a 400 us
+  input ramp in a transient, corrected for the amplifier's lag, one amplifier for each sign (20 s at tt); a ramp
+  whose output CM leaves VCM by more than 0.25 V fails the bench. The lone amplifier's second state is not a
+  channel result: the latch bench, on the whole channel, returns to VCM from a latched guess at every corner.
+- **A tanh clip could not follow the amplifier's compression.** The clip current gclip (v - vsw tanh(v/vsw)) is
+  cubic inside the swing; the transistors' rises with about the 6.5th power of the output (2.6 uA at 0.45 V,
+  702 uA at 1.06 V, tt), and the fit ran to vsw = 5.3 V. Fix: a softplus clip, exponentially small inside
+  +/- vsw and a conductance past it, its knee held within 5 % of the largest output the ramp reached (tt: 1.115 V
+  against 1.062 V, worst fit error 47 mV).
+- **The model's records do not predict the transistors' distortion.** The two-tone record reads IM3 of
+  -104.5 dBc (tt, 400 and 500 kHz, 0.788 Vpp) where the transistors' hd3 bench reads -70.0 dBc at tt for one
+  tone of 0.8 Vpp. Cause: the model's only non-linearity is the output clip, exponentially small inside the
+  swing; the inverters' own curvature is not in it. Not mended: the records stand as the model's, and HD3 is
+  judged on transistors.
