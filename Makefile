@@ -19,7 +19,8 @@ SHELL := /bin/bash
 sim:
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
 
-test: pytest layout signoff ampcm
+test: pytest layout signoff ampcm records
+	$(MAKE) datasheet DATASHEET=build/datasheet/datasheet.md RUN="this make test"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,9 +3,10 @@ Design review: findings and their guards
 
 Each finding of the plan's design review (F1 to F16, "Tournel design review of the plan") and each case of its
 second review (R1, R2): the failing case, its severity, the fix or the reason for none, the run or planted fault
-that guards it, and that guard's result today. Today's results are from run S2, ``make layout signoff`` of
-2026-12-24 (both configurations, five corners, the amplifier extracted with capacitance only and the other blocks
-on their schematics), unless another run is named. Severity: high, the channel misses a binding row or fails
+that guards it, and that guard's result today. Today's results are from run S3, ``make signoff ampcm records``
+of 2026-12-24 (both configurations, five corners, the amplifier extracted with capacitance only, the logic
+generated from its RTL by the stock flow, the other blocks on their schematics), unless another run is named;
+each figure quoted from run S2 reads the same in run S3. Severity: high, the channel misses a binding row or fails
 outright; medium, a row of the project's own or a budget; low, the figures only.
 
 .. list-table::
@@ -59,7 +60,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - high
      - every inverter a multiple of the unit cell or a load cell tripping within 8 mV of it
      - output_cm_mismatch (40 fixed-seed samples at every corner)
-     - -19.5 to +24.5 mV at 3 sigma (sf_cold worst): met
+     - -21.4 to +24.3 mV at 3 sigma (ss_cold and sf_cold worst, run S3): met
    * - F7
      - the capacitors were released on a bias-only ``ok``
      - high
@@ -100,7 +101,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - high
      - a common-source output stage that pulls the pass gate to 0.02 V at full drive
      - the rail bench at ss_cold (vdda, headroom, pm_deg); powerdown_current
-     - ss_cold: vdda 1.492 V, 0.128 V of headroom, margin 82 deg; power-down 0.686 uA at ff_hot: met
+     - ss_cold: vdda 1.492 V, 0.128 V of headroom, margin 82 deg; power-down 0.683 uA at ff_hot (run S3): met
    * - F13
      - unit fingers alone can't close gain, bandwidth and current
      - medium
@@ -117,7 +118,8 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - row model_edge (model bench, every corner); planted fault ``tests/faults/resistor_digits_swapped.patch``
        (a resistor length's digits swapped in the channel's netlist, which the model's table does not share)
        with ``fails = "spec:model_edge"``
-     - RUN_S3_F14
+     - model_edge met at every corner: +0.10 % (ss_cold) to +0.28 % (sf_cold), +0.18 % at tt; the fault is
+       caught at every corner, -7.4 to -8.3 % (faults check passed)
    * - F15
      - logic with no clock is not timed: the stock flow with no clock reports a worst slack of 1e+39 ("INF", no
        path), which a figure of slack would read as a pass
@@ -130,7 +132,9 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        (ctrl_sim, Icarus); planted fault ``tests/faults/thermometer_off_by_one.patch`` with
        ``fails = "spec:logic_bench"``; with the clock taken out of a copy's SDC, ctrl_flow exits 1 (design
        failures, "The logic through the stock flow")
-     - RUN_S3_F15
+     - setup slack 1.208 ns (slow), hold slack 0.507 ns (fast), no routing, antenna or unrouted violation;
+       ctrl_sim 0 failures and 0 unknown outputs in 2792 checks; the fault is caught (196 failures; faults
+       check passed)
    * - F16
      - the drawn amplifier left the channel on its schematic
      - high

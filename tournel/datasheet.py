@@ -8,6 +8,7 @@ sources it names is an error, never an empty row.
 from __future__ import annotations
 
 import argparse
+import csv
 import datetime as _dt
 import hashlib
 import json
@@ -31,7 +32,7 @@ PINS = [
     ("inp, inn", "input", "differential input, at VCM; 1 kohm differential source in the bench"),
     ("outp, outn", "output", "differential output; 2 pF and 20 kohm to VCM a side in the bench"),
     ("vcm", "output", "CM set point, trip voltage of a replica inverter on vdda; buffer it off chip"),
-    ("iref", "input", "10 uA reference current, sunk into the pin"),
+    ("iref", "input", "10 uA reference current, flowing into the pin from a source above it"),
     ("en", "input", "enable, high active; low is power-down, integrating capacitors shorted"),
     ("trim0, trim1, trim2", "input", "static capacitor trim, code = 4 trim2 + 2 trim1 + trim0; 3 is nominal"),
     ("vdd", "supply", "1.62 to 1.98 V"),
@@ -42,6 +43,7 @@ PINS = [
 TAGS = {
     "model": "model",
     "ctrl_sim": "model",
+    "ctrl_flow": "extracted",
 }
 
 
@@ -227,6 +229,29 @@ def ampcm_extracted(build: Path) -> dict | None:
     return {"value": vals[worst], "where": worst, "samples": 0}
 
 
+def corner_values(config: str, build: Path) -> dict:
+    """Every figure of the run's table (spec/values.csv), by row and corner, in the table's order."""
+    path = build / "signoff" / config / "spec" / "values.csv"
+    try:
+        with path.open(newline="") as fh:
+            table = list(csv.DictReader(fh))
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err}") from err
+    if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise DatasheetError(f"{path} is not the sign-off's table of values")
+    out: dict = {}
+    for rec in table:
+        corner = re.split(r"[ ,]", rec["where"].strip(), maxsplit=1)[0]
+        if corner not in CORNERS:
+            raise DatasheetError(f"{path}: unknown corner in {rec['where']!r}")
+        try:
+            value = float(rec["value"])
+        except ValueError as err:
+            raise DatasheetError(f"{path}: {rec['row']} at {rec['where']}: {rec['value']!r}") from err
+        out.setdefault(rec["row"], {}).setdefault(corner, []).append(value)
+    return out
+
+
 # ---- plots -------------------------------------------------------------------------------------------------
 
 def _plt():
@@ -370,7 +395,7 @@ def model_records(build: Path) -> list[str]:
     return lines
 
 
-def write(out: Path, plots: Path, build: Path, run: str) -> None:
+def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
     reports = {c: read_report(c, build) for c in CONFIGS}
     extra = {}
     ampcm = ampcm_extracted(build)
@@ -397,7 +422,9 @@ def write(out: Path, plots: Path, build: Path, run: str) -> None:
         r = reports[c]
         L.append(f"`signoff run signoff/{c}.toml`, finished {r['_time']:%Y-%m-%d %H:%M} UTC, {verdict_line(r)}.")
     L += ["Tags: *extracted*, the amplifier from its layout (capacitance only) and the other blocks from their "
-          "schematics; *schematic*, no drawn block in the figure; *model*, the Verilog-A model or the logic's RTL.",
+          "schematics, or for the flow's rows the routed logic with OpenRCX's parasitics; *schematic*, no drawn "
+          "block in the figure; *model*, the Verilog-A model or the logic's RTL. The sign-off's own table "
+          "(build/signoff/tournel/spec/values.csv) calls a figure schematic unless every block in it is drawn.",
           ""]
     L += ["## Pins", "", "| pin | direction | function |", "|---|---|---|"]
     L += [f"| {p} | {d} | {f} |" for p, d, f in PINS]
@@ -414,7 +441,16 @@ def write(out: Path, plots: Path, build: Path, run: str) -> None:
                 where += f", by `{e['source']}`"
             L.append(f"| {name} | {e['limit']} | {val} | {where} | {e['status']} | {e['tag']} |")
         L.append("")
-    L += ["## Response", "", f"![response at tt]({rel(names['response'])})", "",
+    L += ["## Figures at each corner", "",
+          "Every value of the run's tables (build/signoff/NAME/spec/values.csv); a row with several benches, "
+          "temperatures or integrators lists each, as the table orders them (passband rows: -40 C / 85 C; CM rows: "
+          "integrators 1 / 2 / 3; mismatch: mean - 3 sigma / mean + 3 sigma).", "",
+          "| row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for c in CONFIGS:
+        for row, per in corner_values(c, build).items():
+            cells = [" / ".join(f"{v:.4g}" for v in per.get(k, [])) or "" for k in CORNERS]
+            L.append(f"| {row} | " + " | ".join(cells) + " |")
+    L += ["", "## Response", "", f"![response at tt]({rel(names['response'])})", "",
           f"At tt (code {int(resp['figs']['code'])}): edge {resp['fedge'] / 1e6:.3f} MHz, DC gain "
           f"{resp['dc_db']:.2f} dB, attenuation {resp['att'][2]:.1f} dB at 2x and {resp['att'][4]:.1f} dB at 4x the "
           f"edge (ideal Chebyshev: {resp['ideal'][2]:.1f} and {resp['ideal'][4]:.1f} dB).", "",
@@ -423,7 +459,21 @@ def write(out: Path, plots: Path, build: Path, run: str) -> None:
     L += [f"| {c} | {e['code']} | {e['27']:.3f} | {e['-40']:.3f} | {e['85']:.3f} |" for c, e in edge_table.items()]
     L += ["", "## Wake-up", "", f"![wake-up at tt]({rel(names['wakeup'])})", "",
           f"At tt, EN to output CM within 20 mV and DM within 5 mV: {t_wake:.3f} us (dotted line).", "",
-          "## Model", ""]
+          "## Model", "",
+          "`model/tournel.va` against the transistors at the passband row's code, each corner at its own supply and "
+          "temperature (model bench):", "",
+          "| corner | code | transistors (MHz) | model (MHz) | error (%) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        m = command_figures(build / "signoff" / "tournel" / "spec" / "model" / corner)
+        need = ("code", "edge_tr_mhz", "edge_model_mhz", "edge_err_pct")
+        if any(k not in m for k in need):
+            raise DatasheetError(f"the model bench at {corner} printed no {', '.join(k for k in need if k not in m)}")
+        L.append(f"| {corner} | {int(m['code'])} | {m['edge_tr_mhz']:.4f} | {m['edge_model_mhz']:.4f} | "
+                 f"{m['edge_err_pct']:+.2f} |")
+    hd3 = corner_values("tournel", build).get("hd3", {}).get("tt")
+    L += ["", "The model's records at tt follow. Its only non-linearity is the output clip, so its intermodulation "
+          "does not predict the transistors'" + (f" (HD3 of one 0.8 Vpp tone at tt: {hd3[0]:.1f} dBc, hd3 bench)"
+                                                 if hd3 else "") + ".", ""]
     L += model_records(build)
     L += ["## Layout", "", "![the amplifier with its CMFB](tournel_amp_layout.png)", "",
           "The amplifier with its CMFB (`make layout-png`).", "",
@@ -431,6 +481,7 @@ def write(out: Path, plots: Path, build: Path, run: str) -> None:
     L += [f"- `{k}`: {why}" for k, why in pending_rows(build.parent)]
     L.append("")
     out.write_text("\n".join(L))
+    return [line for line in L if line.startswith(("## Rows", "| "))]
 
 
 def main(argv=None) -> int:
@@ -441,10 +492,11 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     out = Path(args.out)
     try:
-        write(out, out.parent, Path(args.build).resolve(), args.run)
+        rows = write(out, out.parent, Path(args.build).resolve(), args.run)
     except (DatasheetError, rawfile.RawFileError, extract.ExtractError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
+    print("\n".join(rows))
     print(f"datasheet: wrote {out}")
     return 0
 

@@ -7,8 +7,9 @@ amplifiers whose output common mode is held by a rail-to-rail inverter CMFB (inv
 transimpedance inverter with an NMOS-parallel-triode-PMOS feedback resistor, a CM transconductor). Every inverter
 runs from `vdda`, a rail regulated so that a unit inverter cell carries 5 uA at every corner; the set point is
 the trip voltage of a replica inverter on that rail, brought out as VCM. The amplifier with its CMFB is drawn in
-Magic and simulated extracted in the channel. The Verilog-A model, the logic's RTL flow and the datasheet are not
-built yet.
+Magic and simulated extracted in the channel. The logic is RTL taken through the stock OpenROAD flow, and its routed
+netlist is what the channel simulates. A Verilog-A model of the channel agrees with the transistors' passband edge
+within 0.3 % at every corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
             trim0..2 (static)          en                       iref (10 uA in)
@@ -29,17 +30,17 @@ Pins: `inp inn outp outn vcm iref en trim0 trim1 trim2 vdd vss`. Integrator 2's 
 
 ## Results
 
-All figures from **run S2**: `make layout signoff` of 2026-12-24 (`signoff run` of `signoff/tournel.toml` and
-`signoff/tournel_amp.toml`), five corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C RC high; ff_hot 1.98 V 85 C RC
+All figures from **run S3**: `make signoff ampcm records` of 2026-12-24 (`signoff run` of `signoff/tournel.toml`
+and `signoff/tournel_amp.toml`), five corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C RC high; ff_hot 1.98 V 85 C RC
 low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C), the amplifier extracted from its layout (capacitance only), the
-rail, bias, capacitor banks and logic on their schematics. Both end **SIGNOFF OPEN**: every failure is on
+logic from its routed netlist, the rail, bias and capacitor banks on their schematics. Both end **SIGNOFF OPEN**: every failure is on
 `signoff/pending`.
 
 | row (specification) | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
 | passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 0.994 / 0.990 | 0.880 (ss_cold 85 C), 1.118 (ff_hot 85 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
 | output CM - VCM | +/-40 mV | 0.33 | 0.69 (sf_cold) | met |
-| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -18.7 / +23.4 | -19.5 / +24.5 (sf_cold) | met |
+| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -21.1 / +23.5 | -21.4 (ss_cold) / +24.3 (sf_cold) | met |
 | each integrator's CM gain, CMFB active | <= -6 dB | -18.0 | -16.6 (ff_hot) | met |
 | each integrator's CM loop phase margin | >= 50 deg | 56.7 | 54.2 (ss_cold) | met |
 | amplifier DM phase margin in its integrator | >= 50 deg | 150.6 | 146.4 (sf_cold) | met |
@@ -47,9 +48,11 @@ rail, bias, capacitor banks and logic on their schematics. Both end **SIGNOFF OP
 | drawn amplifier's CMFB phase margin, extracted | >= 50 deg | 57.4 | 55.0 (ss_cold) | met by `make ampcm`; the row is a `tool:` open item |
 | wake-up from EN | <= 1.5 us | 0.627 | 0.648 (ss_cold) | met |
 | enabled supply current (tt only) | <= 1.5 mA | 1.080 | | met |
-| power-down current (ff_hot only) | <= 1 uA | | 0.686 | met |
-| model passband edge against transistors | +/-3 % | | | open: model not built |
-| logic rows (bench, reset, slack, route) | | | | open: RTL and flow not built |
+| power-down current (ff_hot only) | <= 1 uA | | 0.683 | met |
+| model passband edge against transistors | +/-3 % | +0.18 | +0.28 (sf_cold) | met |
+| logic against its reference model; unknown outputs after EN falls | 0; 0 | 0; 0 | | met |
+| logic setup and hold slack, slow and fast flow corners, 5 % derate | >= 0 ns | | 1.208 (setup), 0.507 (hold) | met |
+| logic routing DRC, antenna and unrouted nets | 0 | 0 | | met |
 | HD3, 200 kHz, 0.8 Vpp (stretch) | <= -50 dBc | -70.0 | -66.5 (fs_hot) | met |
 | output noise 10 kHz to 1 MHz (stretch) | <= 150 uVrms | 105.9 | 132.1 (fs_hot) | met |
 
@@ -58,31 +61,37 @@ fs_hot 44.3), unity-gain bandwidth 58.4 MHz at worst; passband ripple 0.56 to 0.
 ff_hot 85 C and ss_cold -40 C, up to 0.78 dB); vdda within 1 % 0.23 to 0.27 us after EN; ripple on vdda 1.14 mV
 at tt (open at ss_cold and sf_cold, 2.60 and 2.42 mV); `ok` 0.50 to 0.65 us after EN; no CM latch (0.70 mV at
 worst); CM step settled within 221 ns; integrator swing at 0.9 MHz at most 0.97 of the output (open at ss_cold,
-1.21). DRC and LVS of the drawn amplifier pass; both planted faults are caught. The reasoning, budgets and open
-causes are in the design notes, each design failure with its cause and fix in the design failures, each review
-finding's guard in the review table, and the crossings' figures in "Crossings" (all four in `doc/`).
+1.21); the routed logic on transistors gives every output right at all 32 input vectors and five corners. DRC
+and LVS of the drawn amplifier pass; the four planted faults (two in circuits, one in the layout, one in the
+logic) are caught. The model's two-tone and long-spectrum records are in the design notes, section 11: they are
+the model's, whose only non-linearity is the output clip, and they do not predict the transistors' distortion.
+Every row with its limit, worst figure, corner and tag (model, schematic or extracted), every figure at each
+corner, and the plots are in the datasheet. The reasoning, budgets and open causes are in the design notes, each
+design failure with its cause and fix in the design failures, each review finding's guard in the review table,
+and the crossings' figures in "Crossings" (all in `doc/`).
 
 ## Set up, run and test
 
 On a fresh machine of this kind, from the project's root:
 
 ```
-python3 -m pip install numpy scipy pytest
+python3 -m pip install numpy scipy matplotlib pytest
 make test
 ```
 
 `make test` runs the Python tests (pytest), draws the amplifier (`make layout`), runs `signoff run` on both
-configurations in `signoff/` and `make ampcm` (`.ci/run` on a clean clone: 1219 s wall, 131 CPU-minutes on 8
-cores). **Only a last line of SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything that failed is on
-`signoff/pending`. CI runs `.ci/run`, which
-checks for the tools, installs the Python packages, prints `signoff/pending` and its own time, and calls
-`make test`.
+configurations in `signoff/`, `make ampcm`, the model's records (`make records`) and writes a datasheet from that
+run into `build/datasheet/` (`.ci/run` on a clean clone: CI_TIME). **Only a last line of SIGNOFF PASS is signed
+off**; SIGNOFF OPEN means that everything that failed is on `signoff/pending`. CI runs `.ci/run`, which checks for
+the tools, installs the Python packages, prints `signoff/pending` and its own time, and calls `make test`.
 
 Needed: ngspice (45), Magic (8.3), `signoff` (the project's sign-off tool, on PATH; it runs Magic, netgen and
 KLayout for DRC and LVS), the SKY130 kit (sky130A) under `$PDK_ROOT` with its combined ngspice models, Magic
-technology and sky130_fd_sc_hd cell netlists, Python 3.10 or newer with numpy and scipy (the only packages the
-project imports; pytest for the tests), GNU make, and patch (for the planted faults). KLayout's Python module
-draws the layout's picture (`make layout-png`).
+technology, and sky130_fd_sc_hd cells (SPICE, Liberty, LEF), OpenVAF (the model), Icarus Verilog 12 or newer
+(`iverilog -g2012`, the logic's bench), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the
+logic's flow), Python 3.11 or newer, GNU make, and patch (for the planted faults). The Python packages the
+project imports are numpy, scipy and matplotlib (the datasheet's plots); pytest runs the tests. KLayout's Python
+module draws the layout's picture (`make layout-png`).
 
 Other targets:
 - `make sim CORNER=tt` runs the whole filter on transistors in ngspice: the AC response with the trim search,
@@ -95,22 +104,37 @@ Other targets:
 - `make ampcm` measures the drawn amplifier's CMFB margin, extracted, at the five corners.
 - `make crossings` runs each block's shortest bench at the four corners between the locked ones and writes
   `doc/crossings.md` (outside CI).
-- `make model`, `make datasheet`: not built yet; each says so and fails.
+- `make model` compiles `model/tournel.va` with OpenVAF and runs the model bench, the model against the
+  transistors at the passband row's code (`CORNER=all` for every corner).
+- `make twotone`, `make spectrum` (both: `make records`) run the model's two-tone and long-spectrum records at tt
+  into `build/model/`.
+- `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make ampcm` (it runs
+  them when no report is there, and refuses a report older than the sources it names) and the model's records;
+  `RUN=...` names the run in it.
+- `make ctrl` runs the logic through the stock flow into `build/flow` and writes `spice/tournel_ctrl.spice` from
+  the routed netlist.
 
 ## Where things are
 
 - `spice/`: one block a file. Leaves `tournel_amp`, `tournel_rail`, `tournel_bias`, `tournel_capbank`,
-  `tournel_ctrl`; levels `tournel_integ`, `tournel_core`, `tournel_filter`.
+  `tournel_ctrl` (generated from the routed logic); levels `tournel_integ`, `tournel_core`, `tournel_filter`.
+- `rtl/`: the logic (`tournel_ctrl.sv`) and its self-checking bench; `flow/`: the stock flow's configuration,
+  SDC, run script, report script and the netlist-to-SPICE writer.
+- `model/`: the Verilog-A model (`tournel.va`) and its stand-in for the channel in the bench
+  (`tournel_model.spice`).
 - `layout/`: `rows.tcl` (placement and routing of kit devices in two rows), `gen_amp.py` (writes
   `tournel_amp.tcl` from the amplifier's netlist), `png.py` (the layout's picture).
 - `benches/`: plain ngspice decks (`cm`, `cmloop`, `wakeup`, `supply`, `powerdown`, `hd3`, `noise`, `amp`, `rail`,
   `ampcm`, and the project's `bias`, `cmstep`, `swing`, `lateref`, `latch`), the specification's bench
   (`fixture.spice`, with the supplies, reference and trim pins in `supplies.spice`), each integrator in the
-  filter's conditions (`integrators.spice`), the trim-search command (`passband.py`), the scripts that read raw
-  files after a deck (`*_post.py`) and the crossings (`crossings.py`, `crossings.toml`).
+  filter's conditions (`integrators.spice`), the trim-search command (`passband.py`), the model bench
+  (`model.py`) and its records (`model_records.py`, `model_records.toml`), the logic's benches (`ctrl_sim.py`,
+  `ctrl_flow.py`, `ctrl_truth.sp`, `ctrl_load.sp`), the scripts that read raw files after a deck (`*_post.py`)
+  and the crossings (`crossings.py`, `crossings.toml`).
 - `tournel/`: the raw-file reader, the extractors (passband edge and ripple, settling, wake-up, HD3, integrated
-  noise) and the trim-code choice; tests in `tests/`, their inputs in `tests/cases/` beside their generator,
+  noise), the trim-code choice, the model's fits and the datasheet; tests in `tests/`, their inputs in `tests/cases/` beside their generator,
   planted faults in `tests/faults/`.
 - `signoff/`: the configurations (`tournel.toml`, models; `tournel_amp.toml`, the drawn amplifier), the locked
   limits' copies and the open items (`pending`).
-- `doc/`: design notes, design failures, the review table (`design_review.rst`), crossings, the layout's picture.
+- `doc/`: the datasheet with its plots, design notes, design failures, the review table (`design_review.rst`),
+  crossings, the layout's picture.

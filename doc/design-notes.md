@@ -4,8 +4,12 @@ The channel as built: its blocks, the equations that size them, and the figures 
 where they fail. **Run S2** is `make layout signoff` of 2026-12-24: both configurations, five corners, the
 amplifier extracted from its layout (capacitance only), the rail, bias, capacitor banks and logic on their
 schematics; 40 mismatch samples a corner for the output CM. Its per-corner values are in
-`build/signoff/tournel/spec/values.csv` after a run. Run S1 is the first cut's sign-off, on the plan's first
-revision.
+`build/signoff/tournel/spec/values.csv` after a run. **Run S3** is `make signoff ampcm records` of 2026-12-24:
+the same with the logic generated from its RTL by the stock flow, the model bench and the logic's benches; every
+analog figure that these notes quote from run S2 reads the same in run S3 to the digits given, but power-down
+(0.683 against 0.686 uA at ff_hot) and the mismatch run (section 7), whose draws follow the netlist that the
+generated logic changed. Sections 11 and 12 and the datasheet are from run S3. Run S1 is the first
+cut's sign-off, on the plan's first revision.
 
 ## 1. Structure
 
@@ -177,8 +181,8 @@ larger capacitor brings its right-half-plane zero gm_ti/(2 pi Cc) down into the 
 221 ns (sf_cold), ends within 6.6 mV of VCM. Between integrators, the crossed wires close positive CM loops of
 gain |H1 H2| and |H2 H3| ("Stability Analysis of Fully-Differential Active-RC Filters with CMFB Networks",
 sections 2 and 3): about -40 dB at worst (ff_hot, integrators 1 and 2) from run S2's CM gains; the latch bench returns from a latched guess to
-within 0.70 mV of VCM at every corner. Output CM: -0.15 to +0.69 mV; 40 mismatch samples within -19.5 to
-+24.5 mV at 3 sigma (sf_cold worst).
+within 0.70 mV of VCM at every corner. Output CM: -0.15 to +0.69 mV; 40 mismatch samples within -21.4 to
++24.3 mV at 3 sigma (run S3; ss_cold and sf_cold worst; -19.5 to +24.5 in run S2).
 
 ## 8. Wake-up
 
@@ -210,10 +214,10 @@ capacitance on cmd and cmo.
 `make crossings` runs each block's shortest bench at the four corners between the locked ones; the results are
 in "Crossings" (`doc/crossings.md`). Every block holds its budget there but the bias: `ok` comes 0.757 us after
 EN at ff with RC high and 0.797 us at ss -40 C with RC high at 1.98 V, over the 0.7 us of ok_time, since the
-delay capacitor's high corner meets the highest supply (design failures). Open, with figures, in the open items: the passband edge at ss_cold and
-ff_hot (out of reach with the trim allowed), the amplifier's 50 dB at ff_hot and fs_hot, the ripple at the hot
-corners and ss_cold -40 C, integrator swing at ss_cold, the rail's ripple at the 1.62 V cold corners; not built:
-the model, the logic's RTL flow and the datasheet.
+delay capacitor's high corner meets the highest supply (design failures). Open, with figures, in the open
+items: the passband edge at ss_cold and ff_hot (out of reach with the trim allowed), the amplifier's 50 dB at
+ff_hot and fs_hot, the ripple at the hot corners and ss_cold -40 C, integrator swing at ss_cold, the rail's ripple
+at the 1.62 V cold corners, and the drawn amplifier's CM margin as a `tool:` item.
 
 ## 11. Model
 
@@ -241,12 +245,33 @@ transistors at that code in the channel's fixture, and prints edge_err_pct. The 
 not read from the channel's netlist, so a slip in the netlist shows as a disagreement (the planted fault
 resistor_digits_swapped: -7.8 % at tt, the trim search moving to code 5).
 
-MODEL_TABLE
+Run S3 (model bench, each corner at its own supply and temperature):
+
+| corner | code | transistors (MHz) | model (MHz) | edge_err_pct | gain into amp 3's load (dB) | wp (kHz) | wz (MHz) | go (uS) | cf (pF) | vsw (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.9928 | 0.9945 | +0.18 | 53.8 | 241 | 16.2 | -67 | 6.49 | 1.115 |
+| ss_cold | 0 | 0.8933 | 0.8942 | +0.10 | 57.3 | 257 | 16.9 | -83 | 7.23 | 1.298 |
+| ff_hot | 7 | 1.1180 | 1.1197 | +0.16 | 47.7 | 278 | 13.0 | -41 | 5.79 | 0.887 |
+| sf_cold | 3 | 0.9899 | 0.9926 | +0.28 | 57.5 | 294 | 19.8 | -85 | 6.49 | 1.111 |
+| fs_hot | 3 | 1.0564 | 1.0592 | +0.26 | 44.3 | 270 | 9.0 | -24 | 6.50 | 0.897 |
+
+At ff_hot the ripple's valley at 500 kHz lies within a few millidecibels of -0.5 dB on both the transistors and the
+model, so the edge found as the last -0.5 dB crossing could jump to the valley (about 0.98 MHz); the row there
+rests on the model matching the valley's depth.
 
 `make twotone` and `make spectrum` run the model alone at tt, its parameters fitted by the same code
 (`benches/model_records.py` through `benches/model_records.toml`, a configuration with the tt corner only):
 
-RECORDS_TEXT
+| record | command | conditions | result (run S3) |
+|---|---|---|---|
+| two-tone | `make twotone` | 400 and 500 kHz, 0.2 V each at the output, 0.788 Vpp | IM3 -104.5 dBc at 300 kHz, -100.0 dBc at 600 kHz; HD3 of f1 -97.0 dBc; IM2 -143.9 dBc |
+| long spectrum | `make spectrum` | 26 tones, 20 kHz to 10 MHz, seeded phases, 0.472 Vpp out | transient and AC agree within 0.016 dB at every tone; worst spur -106.9 dBc; gain -0.89 dB at 1 MHz, -18.0 at 2 MHz, -38.7 at 5 MHz, -46.0 at 10 MHz |
+
+The records are the model's, and they fail as a prediction of distortion: the model's only non-linearity is the
+output clip, exponentially small inside the swing, so its IM3 of -100 dBc says nothing of the transistors', whose
+HD3 for one tone of 0.8 Vpp is -70.0 dBc at tt and -66.5 dBc at worst (hd3 bench, run S3). The spectrum's gains
+stand as the model's response to 10 MHz; at tt the model's AC reads -45.65 dB at 10 MHz against the transistors'
+-45.42 dB.
 
 ## 12. Logic
 
