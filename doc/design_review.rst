@@ -80,7 +80,11 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - medium
      - short benches, faults on short rows
      - ``.ci/run`` prints its wall and CPU time
-     - run S2 took 1018 s wall on 8 cores; ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1219 s wall and 131 CPU-minutes
+     - ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1841 s wall
+       and 177 CPU-minutes on 8 cores, just over the 30 minutes aimed at: the sign-off's spec check took 1483 s,
+       whose last 500 s hold the bias bench alone (about 870 s a corner, six extracted amplifiers; signoff starts
+       it at its first row, ok_time, after every locked row's bench); the drawn amplifier's configuration,
+       ``make ampcm``, the model's records (about 150 s) and the datasheet follow it
    * - F10
      - the passband edge cannot hold at the RC-extreme corners
      - high

@@ -291,3 +291,13 @@ in ngspice on the kit's models; the run that gave each is named.
   tone of 0.8 Vpp. Cause: the model's only non-linearity is the output clip, exponentially small inside the
   swing; the inverters' own curvature is not in it. Not mended: the records stand as the model's, and HD3 is
   judged on transistors.
+
+## CI time
+
+- **`.ci/run` took 1841 s wall against the 30 minutes aimed at** (clean clone, empty HOME, 177 CPU-minutes on 8
+  cores). Cause: the bias bench runs about 870 s a corner (six extracted amplifiers on two rails, 4 us at
+  0.2 ns steps), and signoff starts a bench at its first row: ok_time follows every locked row's bench, so the
+  bias bench starts about 630 s in and runs alone for its last 500 s. Moving its `[[bench]]` entry to the top of
+  `signoff/tournel.toml` changed nothing (it started at 629 s in both runs). The generated logic is not the
+  cause: the bias deck at tt ran over 12 minutes with the hand-written cell and with the generated one alike.
+  Not mended.
