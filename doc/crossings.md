@@ -13,10 +13,10 @@ at the four corners between the locked ones, schematic netlists (benches/crossin
 | rail | ff_rchigh | pm_deg 74.02, vdda_v 1.018, headroom_v 0.9619, t_settle_us 0.2441 |
 | rail | ff_hot_lowv | pm_deg 71.68, vdda_v 1.015, headroom_v 0.605, t_settle_us 0.2399 |
 | rail | ss_cold_highv | pm_deg 76.33, vdda_v 1.495, headroom_v 0.4847, t_settle_us 0.2585 |
-| bias | ss_rclow | t_ok_us 0.5184, vcm_v 0.7169, iset_ua 9.906, ipd_na 7.47 |
-| bias | ff_rchigh | t_ok_us 0.7566, vcm_v 0.5986, iset_ua 10.1, ipd_na 25.97 |
-| bias | ff_hot_lowv | t_ok_us 0.5436, vcm_v 0.5974, iset_ua 10.01, ipd_na 21.51 |
-| bias | ss_cold_highv | t_ok_us 0.7974, vcm_v 0.7182, iset_ua 10.01, ipd_na 8.521 |
+| bias | ss_rclow | t_ok_us 0.5183, vcm_v 0.7169, iset_ua 9.906, ipd_na 6.702 |
+| bias | ff_rchigh | t_ok_us 0.7567, vcm_v 0.5986, iset_ua 10.1, ipd_na 22.65 |
+| bias | ff_hot_lowv | t_ok_us 0.5435, vcm_v 0.5974, iset_ua 10.01, ipd_na 19.59 |
+| bias | ss_cold_highv | t_ok_us 0.7971, vcm_v 0.7182, iset_ua 10.01, ipd_na 7.197 |
 | cm | ss_rclow | vocm_err_mv 0.3088 |
 | cm | ff_rchigh | vocm_err_mv 0.3934 |
 | cm | ff_hot_lowv | vocm_err_mv 0.4427 |
