@@ -118,7 +118,6 @@ def read_report(config: str, build: Path) -> dict:
             stale.append(name)
     if stale:
         raise DatasheetError(f"{path} is older than {', '.join(stale[:4])}: run `make signoff` again")
-    report["_path"] = path
     report["_time"] = _dt.datetime.fromtimestamp(path.stat().st_mtime, _dt.timezone.utc)
     return report
 
@@ -145,6 +144,7 @@ def bench_tag(config: str, bench: str, build: Path) -> str:
 
 def row_table(config: str, report: dict, build: Path, extra: dict | None = None) -> list[dict]:
     """One entry a row: limit, worst figure, where, status, tag."""
+    pending = dict(pending_rows(build.parent))
     items = {it["name"]: it for it in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"].get("notes", [])
     out = []
@@ -152,8 +152,8 @@ def row_table(config: str, report: dict, build: Path, extra: dict | None = None)
         name = row["name"]
         bench = row["figure"].split(".")[0]
         item = items.get(name)
-        entry = {"name": name, "about": row.get("about", ""), "limit": limit_text(row), "unit": row.get("unit", ""),
-                 "stretch": bool(row.get("stretch")), "tag": bench_tag(config, bench, build), "bench": bench}
+        entry = {"name": name, "limit": limit_text(row), "unit": row.get("unit", ""),
+                 "stretch": bool(row.get("stretch")), "tag": bench_tag(config, bench, build)}
         if item is None and row.get("stretch"):
             note = next((n for n in notes if n.startswith(f"stretch row {name},")), None)
             if note is None:
@@ -170,26 +170,11 @@ def row_table(config: str, report: dict, build: Path, extra: dict | None = None)
                 fig = parse_item(sub["text"])
                 if fig is not None:
                     entry["tag"] = "schematic"
-        entry["status"] = {"pass": "met", "fail": "open" if item.get("pending") or _pending(config, name) else "FAIL"}.get(
-            item["status"], item["status"])
+        is_open = item.get("pending") or f"{config}:spec:{name}" in pending
+        entry["status"] = {"pass": "met", "fail": "open" if is_open else "FAIL"}.get(item["status"], item["status"])
         entry["figure"] = fig
-        entry["text"] = item["text"]
         out.append(entry)
     return out
-
-
-_PENDING: dict | None = None
-
-
-def _pending(config: str, name: str) -> str | None:
-    global _PENDING
-    if _PENDING is None:
-        _PENDING = {}
-        for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-            if line.strip() and not line.startswith("#"):
-                key, _, why = line.partition(" ")
-                _PENDING[key] = why.strip()
-    return _PENDING.get(f"{config}:spec:{name}")
 
 
 def pending_rows(root: Path = ROOT) -> list[tuple[str, str]]:
@@ -402,6 +387,7 @@ def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
     if ampcm is not None:
         extra["amp_cm_phase_margin"] = (ampcm, "make ampcm")
     tables = {c: row_table(c, reports[c], build, extra) for c in CONFIGS}
+    values = {c: corner_values(c, build) for c in CONFIGS}
     resp = response(build)
     edge_table = edges(build)
     wk = wakeup(build)
@@ -447,7 +433,7 @@ def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
           "integrators 1 / 2 / 3; mismatch: mean - 3 sigma / mean + 3 sigma).", "",
           "| row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for c in CONFIGS:
-        for row, per in corner_values(c, build).items():
+        for row, per in values[c].items():
             cells = [" / ".join(f"{v:.4g}" for v in per.get(k, [])) or "" for k in CORNERS]
             L.append(f"| {row} | " + " | ".join(cells) + " |")
     L += ["", "## Response", "", f"![response at tt]({rel(names['response'])})", "",
@@ -470,7 +456,7 @@ def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
             raise DatasheetError(f"the model bench at {corner} printed no {', '.join(k for k in need if k not in m)}")
         L.append(f"| {corner} | {int(m['code'])} | {m['edge_tr_mhz']:.4f} | {m['edge_model_mhz']:.4f} | "
                  f"{m['edge_err_pct']:+.2f} |")
-    hd3 = corner_values("tournel", build).get("hd3", {}).get("tt")
+    hd3 = values["tournel"].get("hd3", {}).get("tt")
     L += ["", "The model's records at tt follow. Its only non-linearity is the output clip, so its intermodulation "
           "does not predict the transistors'" + (f" (HD3 of one 0.8 Vpp tone at tt: {hd3[0]:.1f} dBc, hd3 bench)"
                                                  if hd3 else "") + ".", ""]
