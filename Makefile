@@ -14,12 +14,12 @@ GDS := build/layout/tournel_amp.gds
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim test pytest signoff ampcm layout layout-png extract crossings ctrl model twotone spectrum records datasheet clean
+.PHONY: sim test pytest signoff layout layout-png extract crossings ctrl model twotone spectrum records datasheet clean
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
 
-test: pytest layout signoff ampcm records
+test: pytest layout signoff records
 	$(MAKE) datasheet DATASHEET=build/datasheet/datasheet.md RUN="this make test"
 
 pytest:
@@ -36,14 +36,6 @@ $(GDS): layout/tournel_amp.tcl layout/rows.tcl
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $(GDS) || { tail -20 build/layout/magic.log; echo "make layout: no GDS written" >&2; exit 1; }
 
-# the drawn amplifier's cmfb margin at every corner, extracted amplifier with the rail, bias and capacitor banks
-# from their schematics: it stands in for the row amp_cm_phase_margin, which signoff judges on the extracted
-# netlist only when every cell of the bench is drawn (signoff/pending)
-ampcm: layout
-	@mkdir -p build
-	$(SIGNOFF) sim signoff/tournel_amp.toml ampcm --corner $(ALL_CORNERS) --out build/ampcm | tee build/ampcm.log
-	@grep -q "^row amp_cm_phase_margin, met" build/ampcm.log || { echo "make ampcm: amp_cm_phase_margin not met" >&2; exit 1; }
-
 # the committed picture of the layout, doc/tournel_amp_layout.png
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=doc/tournel_amp_layout.png
@@ -53,7 +45,7 @@ extract: layout
 	$(SIGNOFF) extract signoff/tournel_amp.toml tournel_amp
 
 # each block's shortest bench once at the four crossings; outside CI
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # the logic through the stock flow (build/flow), and its routed netlist written as spice/tournel_ctrl.spice
@@ -82,8 +74,8 @@ records: twotone spectrum
 RUN ?= the last make signoff
 DATASHEET ?= doc/datasheet.md
 datasheet: build/model/twotone.txt build/model/spectrum.txt
-	@test -f build/signoff/tournel/report.json -a -f build/signoff/tournel_amp/report.json -a -f build/ampcm.log \
-		|| $(MAKE) signoff ampcm
+	@test -f build/signoff/tournel/report.json -a -f build/signoff/tournel_amp/report.json \
+		|| $(MAKE) signoff
 	@mkdir -p $(dir $(DATASHEET))
 	$(PYTHON) -m tournel.datasheet --out $(DATASHEET) --run "$(RUN)"
 

@@ -1,7 +1,11 @@
 tournel ampcm
 * the drawn amplifier in one integrator with amplifier 3's load, its cmfb loop broken at cmo/cmi: 1 meg closes
-* it at dc, 1 v of ac reaches cmi through 1 f; the margin is counted from the negative-feedback phase
+* it at dc, 1 v of ac reaches cmi through 1 f; the margin is counted from the negative-feedback phase, and a loop
+* with no unity-gain crossing prints -180
 .include supplies.spice
+.include ../spice/tournel_bias.spice
+.include ../spice/tournel_rail.spice
+.include ../spice/tournel_capbank.spice
 ven en 0 {vdd}
 xbias iref en vdda vcm iset ok vdd 0 tournel_bias
 xrail iset en vdda vdd 0 tournel_rail
@@ -27,10 +31,15 @@ ac dec 50 1k 1g
 let t = -v(o)/v(i)
 let m = db(t)
 let p = 180/pi*cph(t)
+let ugf = 0
+let ph = 0
 meas ac ugf when m=0 fall=1
 meas ac ph find p at=ugf
 meas ac pl find p at=1k
 let cm_pm_deg = 180 + ph - 2*abs(pl)
+if ugf eq 0
+  let cm_pm_deg = -180
+end
 let cm_ugf_mhz = ugf/1e6
 print cm_pm_deg cm_ugf_mhz
 .endc

@@ -2,7 +2,8 @@ tournel cmloop
 * each integrator twice: a copy for the cm gain (1 v cm on the far end of its input resistors, cmfb closed) and a
 * copy with its cmfb loop broken at cmo/cmi (1 meg closes it at dc, 1 v of ac reaches cmi through 1 f).
 * cmo loses the gate load of cmi in the break, which reads the margin slightly high. the margin is counted from
-* the negative-feedback phase, 180 + phase(ugf) - 2 |phase(1 khz)|, so a reversed loop reads negative.
+* the negative-feedback phase, 180 + phase(ugf) - 2 |phase(1 khz)|, so a reversed loop reads negative; a loop with
+* no unity-gain crossing has no margin and prints -180.
 .include integrators.spice
 vcmin cmac cm dc 0 ac 1
 vbrk brk 0 dc 0 ac 1
@@ -37,8 +38,7 @@ let p3 = 180/pi*cph(t3)
 meas ac gmax1 max g1
 meas ac gmax2 max g2
 meas ac gmax3 max g3
-* A loop that never crosses unity (a latched or reversed loop) leaves ugf and ph at 0: its margin is then
-* counted from the low-frequency phase alone.
+* no crossing leaves ugf at 0
 let ugf1 = 0
 let ugf2 = 0
 let ugf3 = 0
@@ -64,10 +64,19 @@ print cm_gain_db
 let cm_gain_db = gmax3
 print cm_gain_db
 let cm_pm_deg = 180 + ph1 - 2*abs(pl1)
+if ugf1 eq 0
+  let cm_pm_deg = -180
+end
 print cm_pm_deg
 let cm_pm_deg = 180 + ph2 - 2*abs(pl2)
+if ugf2 eq 0
+  let cm_pm_deg = -180
+end
 print cm_pm_deg
 let cm_pm_deg = 180 + ph3 - 2*abs(pl3)
+if ugf3 eq 0
+  let cm_pm_deg = -180
+end
 print cm_pm_deg
 let cm_ugf1_mhz = ugf1/1e6
 let cm_ugf2_mhz = ugf2/1e6

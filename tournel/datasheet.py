@@ -142,7 +142,7 @@ def bench_tag(config: str, bench: str, build: Path) -> str:
     return "mixed"
 
 
-def row_table(config: str, report: dict, build: Path, extra: dict | None = None) -> list[dict]:
+def row_table(config: str, report: dict, build: Path) -> list[dict]:
     """One entry a row: limit, worst figure, where, status, tag."""
     pending = dict(pending_rows(build.parent))
     items = {it["name"]: it for it in report["checks"]["spec"]["items"]}
@@ -162,8 +162,6 @@ def row_table(config: str, report: dict, build: Path, extra: dict | None = None)
         if item is None:
             raise DatasheetError(f"row {name} has no item in {config}'s report")
         fig = parse_item(item["text"])
-        if fig is None and extra and name in extra:
-            fig, entry["source"] = extra[name]
         if fig is None:
             sub = items.get(f"{name}/schematic")
             if sub is not None:
@@ -199,19 +197,6 @@ def command_figures(folder: Path, log: str = "command.log") -> dict:
         if m:
             figs[m[1]] = float(m[2])
     return figs
-
-
-def ampcm_extracted(build: Path) -> dict | None:
-    """The drawn amplifier's CM margin from `make ampcm` (the extracted amplifier), worst over the corners."""
-    path = build / "ampcm.log"
-    if not path.is_file():
-        return None
-    text = path.read_text()
-    vals = {m[1]: float(m[2]) for m in re.finditer(r"^ampcm (\w+): .*cm_pm_deg=([-+0-9.eE]+)", text, re.M)}
-    if set(vals) != set(CORNERS):
-        raise DatasheetError(f"{path} has corners {sorted(vals)}, not all five")
-    worst = min(vals, key=vals.get)
-    return {"value": vals[worst], "where": worst, "samples": 0}
 
 
 def corner_values(config: str, build: Path) -> dict:
@@ -382,11 +367,7 @@ def model_records(build: Path) -> list[str]:
 
 def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
     reports = {c: read_report(c, build) for c in CONFIGS}
-    extra = {}
-    ampcm = ampcm_extracted(build)
-    if ampcm is not None:
-        extra["amp_cm_phase_margin"] = (ampcm, "make ampcm")
-    tables = {c: row_table(c, reports[c], build, extra) for c in CONFIGS}
+    tables = {c: row_table(c, reports[c], build) for c in CONFIGS}
     values = {c: corner_values(c, build) for c in CONFIGS}
     resp = response(build)
     edge_table = edges(build)
@@ -423,8 +404,6 @@ def write(out: Path, plots: Path, build: Path, run: str) -> list[str]:
         for e in tables[c]:
             val, where = _fig_text(e)
             name = e["name"] + (" (stretch)" if e["stretch"] else "")
-            if e.get("source"):
-                where += f", by `{e['source']}`"
             L.append(f"| {name} | {e['limit']} | {val} | {where} | {e['status']} | {e['tag']} |")
         L.append("")
     L += ["## Figures at each corner", "",
