@@ -80,7 +80,7 @@ make test
 ```
 
 `make test` runs the Python tests (pytest), draws the amplifier (`make layout`), runs `signoff run` on both
-configurations in `signoff/`, `make ampcm`, the model's records (`make records`) and writes a datasheet from that
+configurations in `signoff/` (the drawn amplifier's configuration judges its CMFB margin on the extraction), the model's records (`make records`) and writes a datasheet from that
 run into `build/datasheet/` (`.ci/run` on a clean clone with an empty HOME: 1841 s wall, 177 CPU-minutes on 8 cores). **Only a last line of SIGNOFF PASS is signed
 off**; SIGNOFF OPEN means that everything that failed is on `signoff/pending`. CI runs `.ci/run`, which checks for
 the tools, installs the Python packages, prints `signoff/pending` and its own time, and calls `make test`.
@@ -101,15 +101,14 @@ Other targets:
   detectors in common centroid) into `build/layout/tournel_amp.gds`; `make extract` runs DRC and LVS
   (`signoff run signoff/tournel_amp.toml --only drc,lvs,pex`) and writes the extracted netlist
   (`signoff extract`), which every channel bench simulates through the `layout` key in `signoff/tournel.toml`.
-- `make ampcm` measures the drawn amplifier's CMFB margin, extracted, at the five corners.
 - `make crossings` runs each block's shortest bench at the four corners between the locked ones and writes
   `doc/crossings.md` (outside CI).
 - `make model` compiles `model/tournel.va` with OpenVAF and runs the model bench, the model against the
   transistors at the passband row's code (`CORNER=all` for every corner).
 - `make twotone`, `make spectrum` (both: `make records`) run the model's two-tone and long-spectrum records at tt
   into `build/model/`.
-- `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make ampcm` (it runs
-  them when no report is there, and refuses a report older than the sources it names) and the model's records;
+- `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` (it runs
+  it when no report is there, and refuses a report older than the sources it names) and the model's records;
   `RUN=...` names the run in it.
 - `make ctrl` runs the logic through the stock flow into `build/flow` and writes `spice/tournel_ctrl.spice` from
   the routed netlist.
