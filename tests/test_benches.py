@@ -1,7 +1,12 @@
 """Consistency of the benches with the circuit they measure."""
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
+
+import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -23,3 +28,59 @@ def test_integrator_capacitors_match():
     core = set(re.findall(pattern, (ROOT / "spice/tournel_core.spice").read_text().replace("\n+", " ")))
     bench = set(re.findall(pattern, (ROOT / "benches/integrators.spice").read_text()))
     assert bench == core, (bench, core)
+
+
+# loops of known figures for the amp bench's loop-gain figures; a factor per pole or zero keeps ngspice's
+# expression parser to products
+LOOPS = {
+    "three_poles": (1e3, [], [1e4, 1e7, 5e7]),
+    "conditionally_stable": (1e5, [3e5, 3e5], [1e4, 1e4, 1e4, 5e7, 5e7]),
+    "five_poles_unstable": (1e4, [], [1e4] * 5),
+    "never_above_0_db": (0.5, [], [1e4]),
+}
+
+
+def loop_expression(gain, zeros, poles):
+    factor = "(1+s/(2*pi*{:g}))"
+    num = "*".join([f"{gain:g}"] + [factor.format(z) for z in zeros])
+    return f"{num}/({'*'.join(factor.format(p) for p in poles)})"
+
+
+def loop_exact(gain, zeros, poles):
+    """The figures of a loop gain on a dense grid: the margin at its last 0 dB crossing, the loop gain at its
+    180 deg crossings (the largest below that crossing, else the first above it)."""
+    f = np.logspace(3, 10, 1_400_001)
+    s = 2j * np.pi * f
+    t = gain * np.prod([1 + s / (2 * np.pi * z) for z in zeros], axis=0) / np.prod(
+        [1 + s / (2 * np.pi * p) for p in poles], axis=0)
+    tdb = 20 * np.log10(abs(t))
+    falls = np.flatnonzero((tdb[:-1] >= 0) & (tdb[1:] < 0))
+    if not len(falls):
+        return {}
+    k = falls[-1]
+    crossings = np.flatnonzero((t.imag[:-1] * t.imag[1:] < 0) & (t.real[:-1] < 0))
+    below = [tdb[i] for i in crossings if i < k]
+    above = [tdb[i] for i in crossings if i >= k]
+    figures = {"pm_deg": 180 - abs(np.angle(t[k], deg=True)), "loop_ugf_mhz": f[k] / 1e6}
+    if below or above:
+        figures["gain_at_180_db"] = max(below) if below else above[0]
+    return figures
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("name", LOOPS)
+def test_amp_loop_figures(name, tmp_path):
+    """The amp bench's own control lines, from t to its printed figures, read a known loop as a dense grid does;
+    a loop that never reaches 0 dB prints nothing."""
+    deck = (ROOT / "benches/amp.sp").read_text()
+    block = deck[deck.index("let tdb = db(t)"):deck.index("* the closed integrator")]
+    (tmp_path / "loop.sp").write_text(
+        f"loop\nv1 a 0 dc 0 ac 1\nr1 a 0 1k\n.control\nac dec 40 1e3 1e10\nlet s = j(2*pi*real(frequency))\n"
+        f"let t = {loop_expression(*LOOPS[name])}\n{block}.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    got = {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+\deE.]+)$", run.stdout)}
+    expected = loop_exact(*LOOPS[name])
+    assert set(expected) <= set(got) and set(got) - set(expected) <= {"f180_mhz"}, (got, expected)
+    assert got.get("pm_deg", 0) == pytest.approx(expected.get("pm_deg", 0), abs=0.1)
+    assert got.get("loop_ugf_mhz", 0) == pytest.approx(expected.get("loop_ugf_mhz", 0), rel=2e-3)
+    assert got.get("gain_at_180_db", 0) == pytest.approx(expected.get("gain_at_180_db", 0), abs=0.1)
