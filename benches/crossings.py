@@ -9,7 +9,7 @@ CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_rclow", "ff_rchigh", "ff_hot_lowv", "ss_cold_highv"]
 # each block's shortest bench and the figures kept from it; cm stands for the capacitor banks and the channel
 BENCHES = {
-    "amp": ["idd_ua", "adc_db", "ugb_mhz", "pm_deg", "cm_err_mv"],
+    "amp": ["idd_ua", "adc_db", "ugb_mhz", "pm_deg", "gain_at_180_db", "cm_err_mv"],
     "rail": ["pm_deg", "vdda_v", "headroom_v", "t_settle_us"],
     "bias": ["t_ok_us", "vcm_v", "iset_ua", "ipd_na"],
     "cm": ["vocm_err_mv"],
