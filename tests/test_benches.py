@@ -67,11 +67,11 @@ def loop_exact(gain, zeros, poles):
     return figures
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("name", LOOPS)
 def test_amp_loop_figures(name, tmp_path):
     """The amp bench's own control lines, from t to its printed figures, read a known loop as a dense grid does;
     a loop that never reaches 0 dB prints nothing."""
+    assert shutil.which("ngspice"), "ngspice is not installed; the README lists it as needed"
     deck = (ROOT / "benches/amp.sp").read_text()
     block = deck[deck.index("let tdb = db(t)"):deck.index("* the closed integrator")]
     (tmp_path / "loop.sp").write_text(

@@ -13,7 +13,11 @@ import netlist_to_spice as writer  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "ctrl_small.v"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / writer.KIT
 
-pytestmark = pytest.mark.skipif(not KIT.is_file(), reason="the kit's standard-cell SPICE is not installed")
+
+
+@pytest.fixture(autouse=True)
+def kit_present():
+    assert KIT.is_file(), f"the kit's standard-cell SPICE is not under PDK_ROOT ({KIT})"
 
 
 def lines(text):

@@ -125,8 +125,8 @@ def test_operating_point_repeats_its_scale_name():
     assert op["v(a)"][0] == 1.0 and op["v(b)"][0] == 0.5
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_generator_reproduces_readable_fixtures(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed; the README lists it as needed"
     import importlib.util
 
     spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
