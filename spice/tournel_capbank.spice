@@ -34,21 +34,22 @@ xp5 u5 tb5 a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58
 xn6 u6 th6 a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp6 u6 tb6 a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* complements of the static trim bits: standard vt, rail-to-rail inputs
+* complements of the static trim bits, rail-to-rail inputs. hvt pull-ups: a unit that is on leaves its pfet
+* off with the whole supply across, in power-down too (standard vt: 1.567 uA at code 7, ff_hot)
 xin0 tb0 th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip0 tb0 th0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip0 tb0 th0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin1 tb1 th1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip1 tb1 th1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip1 tb1 th1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin2 tb2 th2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip2 tb2 th2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip2 tb2 th2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin3 tb3 th3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip3 tb3 th3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip3 tb3 th3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin4 tb4 th4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip4 tb4 th4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip4 tb4 th4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin5 tb5 th5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip5 tb5 th5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip5 tb5 th5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xin6 tb6 th6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xip6 tb6 th6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xip6 tb6 th6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * reset across the bank, 4/0.15 n with 12/0.35 p: 0.6 kohm at ss_cold. it injects into a and b alike in both
 * banks of an integrator, so the release step stays common mode
