@@ -1,21 +1,23 @@
 .subckt tournel_capbank a b th0 th1 th2 th3 th4 th5 th6 rst rstb vdd vss c=12.7p
-* c is the capacitance at code 3; code k gives c 1.05^(k-3): each unit 5 % of the capacitance below it
-.param cb = {c/1.157625}
-.param cu0 = {0.05*cb} cu1 = {0.05*1.05*cb} cu2 = {0.05*1.1025*cb} cu3 = {0.05*c}
-+ cu4 = {0.0525*c} cu5 = {0.055125*c} cu6 = {0.05788125*c}
+* c is the capacitance at code 3; code k gives c 1.049^(k-3): each unit 4.9 % of the capacitance below it, so
+* the mim's perimeter term at the cap-high corner and a drawn unit's rounding keep a step under the 5 % allowed
+.param g = 1.049
+.param cb = {c/(g*g*g)}
+.param cu0 = {0.049*cb} cu1 = {cu0*g} cu2 = {cu1*g} cu3 = {cu2*g} cu4 = {cu3*g} cu5 = {cu4*g} cu6 = {cu5*g}
 * mim side s gives 2 fF/um^2 (s+0.15)^2 in the kit's model
 .param sb = {sqrt(cb/2e-15)-0.15}
 .param s0 = {sqrt(cu0/2e-15)-0.15} s1 = {sqrt(cu1/2e-15)-0.15} s2 = {sqrt(cu2/2e-15)-0.15}
 + s3 = {sqrt(cu3/2e-15)-0.15} s4 = {sqrt(cu4/2e-15)-0.15} s5 = {sqrt(cu5/2e-15)-0.15} s6 = {sqrt(cu6/2e-15)-0.15}
 
-xcb b a sky130_fd_pr__cap_mim_m3_1 w={sb} l={sb}  $ base, code 0: top plate on the driven side b
-xc0 b u0 sky130_fd_pr__cap_mim_m3_1 w={s0} l={s0}
-xc1 b u1 sky130_fd_pr__cap_mim_m3_1 w={s1} l={s1}
-xc2 b u2 sky130_fd_pr__cap_mim_m3_1 w={s2} l={s2}
-xc3 b u3 sky130_fd_pr__cap_mim_m3_1 w={s3} l={s3}
-xc4 b u4 sky130_fd_pr__cap_mim_m3_1 w={s4} l={s4}
-xc5 b u5 sky130_fd_pr__cap_mim_m3_1 w={s5} l={s5}
-xc6 b u6 sky130_fd_pr__cap_mim_m3_1 w={s6} l={s6}
+* top plate first (capm, the kit's c0), bottom plate (m3) on the driven side b
+xcb a b sky130_fd_pr__cap_mim_m3_1 w={sb} l={sb}  $ base, code 0
+xc0 u0 b sky130_fd_pr__cap_mim_m3_1 w={s0} l={s0}
+xc1 u1 b sky130_fd_pr__cap_mim_m3_1 w={s1} l={s1}
+xc2 u2 b sky130_fd_pr__cap_mim_m3_1 w={s2} l={s2}
+xc3 u3 b sky130_fd_pr__cap_mim_m3_1 w={s3} l={s3}
+xc4 u4 b sky130_fd_pr__cap_mim_m3_1 w={s4} l={s4}
+xc5 u5 b sky130_fd_pr__cap_mim_m3_1 w={s5} l={s5}
+xc6 u6 b sky130_fd_pr__cap_mim_m3_1 w={s6} l={s6}
 
 * unit switches at the virtual ground, where a lone nmos has only 0.6 v of drive at 1.62 v.
 * 2/0.15 n with 6/0.35 p (the lvt pmos's shortest l): 1.5 kohm at ss_cold, 7 ns with the largest unit
