@@ -82,7 +82,7 @@ def blocks_deck(header, temp, vdd, code):
     save = ["v(vcm)", "v(vdda)"] + [f"i(v{p}{q})" for p in "ab" for q in ("i1", "i2", "o1", "o2")]
     for name, ohms in model.ladder_resistors().items():
         lines += [f"v{name} {name} cm dc 0 ac 1",
-                  f"x{name} {name} cm 0 sky130_fd_pr__res_high_po w=1 l={model.resistor_length_um(ohms):.4f}"]
+                  f"x{name} {name} cm 0 sky130_fd_pr__res_high_po w={model.RES_WIDTH_UM} l={model.resistor_length_um(ohms):.4f}"]
         save.append(f"i(v{name})")
     th = " ".join(f"th{i}" for i in range(7))
     lines += [f"vth{i} th{i} 0 {vdd if i < code else 0}" for i in range(7)]

@@ -15,8 +15,8 @@ xt2 s2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 * input pair: standard vt, l = 2 for vgs near 0.86 V, so its drains stay in saturation with inputs 0.12 V below vdd at ss_cold
 xm1 d1 iset s1 vss sky130_fd_pr__nfet_01v8 w=1 l=2
 xm2 d2 fb s2 vss sky130_fd_pr__nfet_01v8 w=1 l=2
-* 65 kohm between the sources: more gm, and more of the idle side's tail steered at wake-up, than 100 kohm
-xrd s1 s2 vss sky130_fd_pr__res_high_po w=1 l=200
+* 65.3 kohm between the sources: more gm, and more of the idle side's tail steered at wake-up, than 100 kohm
+xrd s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=282.52
 * cascode biases, 2.3 uA each: the mirrors' main devices sit at 0.2 to 0.4 V, equal in every branch
 xbn vb m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 xbp vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4

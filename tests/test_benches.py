@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def resistor_lengths(text):
-    return {float(length) for length in re.findall(r"(?m)^x\w+ .*sky130_fd_pr__res_high_po w=1 l=([\d.]+)", text)}
+    return {float(length) for length in re.findall(r"(?m)^x\w+ .*sky130_fd_pr__res_high_po w=[\d.]+ l=([\d.]+)", text)}
 
 
 def test_cmloop_uses_the_core_resistors():
@@ -84,3 +84,13 @@ def test_amp_loop_figures(name, tmp_path):
     assert got.get("pm_deg", 0) == pytest.approx(expected.get("pm_deg", 0), abs=0.1)
     assert got.get("loop_ugf_mhz", 0) == pytest.approx(expected.get("loop_ugf_mhz", 0), rel=2e-3)
     assert got.get("gain_at_180_db", 0) == pytest.approx(expected.get("gain_at_180_db", 0), abs=0.1)
+
+def test_poly_resistors_at_a_width_the_kit_draws():
+    """res_high_po has generators and models at five widths only; any other is the generic model extrapolated."""
+    kit = {0.35, 0.69, 1.41, 2.85, 5.73}
+    files = [f for folder in ("spice", "benches", "model") for f in sorted((ROOT / folder).glob("*.sp*"))]
+    widths = {}
+    for f in files:
+        for w in re.findall(r"(?m)^x\w+ .*sky130_fd_pr__res_high_po\s+w=([\d.]+)", f.read_text()):
+            widths.setdefault(float(w), []).append(f.name)
+    assert widths and set(widths) <= kit, widths

@@ -41,7 +41,9 @@ def test_ladder_table_is_the_specifications_ladder():
 def test_the_channels_netlist_draws_the_models_table():
     """Every resistor length and capacitance of spice/tournel_core.spice is the table's within its digits."""
     text = (ROOT / "spice/tournel_core.spice").read_text()
-    lengths = {float(x) for x in re.findall(r"(?m)^x\w+ .*sky130_fd_pr__res_high_po w=1 l=([\d.]+)", text)}
+    drawn = re.findall(r"(?m)^x\w+ .*sky130_fd_pr__res_high_po w=([\d.]+) l=([\d.]+)", text)
+    assert {float(w) for w, _ in drawn} == {model.RES_WIDTH_UM}
+    lengths = {float(x) for _, x in drawn}
     table = {round(model.resistor_length_um(ohms), 2) for ohms in model.ladder_resistors().values()}
     assert lengths == table
     caps = {float(x) for x in re.findall(r"c=([\d.]+)p", text)}
@@ -49,9 +51,9 @@ def test_the_channels_netlist_draws_the_models_table():
 
 
 def test_resistor_length_inverts_heads_and_sheet():
-    assert model.resistor_length_um(380 + 324.8 * 60.41) == pytest.approx(60.41)
+    assert model.resistor_length_um(model.RES_HEAD_OHMS + model.RES_SHEET_OHMS_PER_UM * 85.63) == pytest.approx(85.63)
     with pytest.raises(ModelFitError):
-        model.resistor_length_um(300)
+        model.resistor_length_um(model.RES_HEAD_OHMS - 1)
 
 
 def test_fits_recover_an_analytic_two_port():

@@ -25,6 +25,7 @@ from scipy.optimize import least_squares
 __all__ = [
     "ModelFitError",
     "LADDER",
+    "RES_WIDTH_UM",
     "RES_HEAD_OHMS",
     "RES_SHEET_OHMS_PER_UM",
     "ladder_resistors",
@@ -52,9 +53,11 @@ class ModelFitError(ValueError):
 # by a1 and integrator 2 by a2 (architecture, block diagram).
 LADDER = {"f0": 1e6, "g1": 1.5963, "g2": 1.0967, "r": 20e3, "a1": 0.75, "a2": 0.55}
 
-# res_high_po 1 um wide at tt and 27 C: the heads and the body's sheet (spice/tournel_core.spice draws to it)
-RES_HEAD_OHMS = 380.0
-RES_SHEET_OHMS_PER_UM = 324.8
+# res_high_po at 1.41 um, a width the kit draws, at tt and 27 C: the heads and the body's sheet, from two lengths
+# simulated on the kit (the reshead bench); spice/tournel_core.spice draws to them
+RES_WIDTH_UM = 1.41
+RES_HEAD_OHMS = 277.89
+RES_SHEET_OHMS_PER_UM = 230.31
 
 
 def ladder_resistors(r=LADDER["r"], a1=LADDER["a1"], a2=LADDER["a2"]) -> Dict[str, float]:
@@ -77,7 +80,7 @@ def ladder_capacitors(f0=LADDER["f0"], g1=LADDER["g1"], g2=LADDER["g2"], r=LADDE
 
 
 def resistor_length_um(ohms: float) -> float:
-    """Length of a 1 um wide res_high_po of `ohms` at tt and 27 C."""
+    """Length of a res_high_po RES_WIDTH_UM wide of `ohms` at tt and 27 C."""
     length = (ohms - RES_HEAD_OHMS) / RES_SHEET_OHMS_PER_UM
     if not length > 0:
         raise ModelFitError(f"{ohms:g} ohm is less than the heads' {RES_HEAD_OHMS:g} ohm")
