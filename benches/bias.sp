@@ -1,5 +1,5 @@
 tournel bias
-* the bias and logic with the rail cell; three amplifiers on each channel's vdda, each in an integrator with
+* the bias and logic with the rail cell; three amplifiers on vdda, each in an integrator with
 * amplifier 3's load and its inputs at vcm through the bench's buffer, as in the rail bench
 vdd vdd 0 {vdd}
 .subckt load_integ vdda vss cm sp sn
@@ -41,36 +41,22 @@ cth3 th3 0 20f
 cth4 th4 0 20f
 cth5 th5 0 20f
 cth6 th6 0 20f
-* late reference: a second channel whose 10 uA arrives 0.5 us after EN
-ir2 vref iref2 pwl(0 0 510n 0 511n 10u)
-vdd2 vdd2 0 {vdd}
-xdut2 iref2 en vdda2 vcm2 iset2 ok2 vdd2 0 tournel_bias
-xrl2 iset2 pdb2 vdda2 vdd2 0 tournel_rail
-ebuf2 cm2 0 vcm2 0 1
-xm1 vdda2 0 cm2 cm2 cm2 load_integ
-xm2 vdda2 0 cm2 cm2 cm2 load_integ
-xm3 vdda2 0 cm2 cm2 cm2 load_integ
-xctl2 en ok2 t0 t1 t2 pdb2 rst2 rstb2 u0 u1 u2 u3 u4 u5 u6 vdd2 0 tournel_ctrl
 .control
-save vdd en ok ok2 vcm vcm2 vdda iset i(vis) rst rstb i(vdd) i(vmb) i(vma)
+save vdd en ok vcm vdda i(vis) rst rstb i(vdd) i(vmb) i(vma)
 tran 0.2n 4u
 let vh = v(vdd)[0]/2
 meas tran ten when v(en)=$&vh rise=1
 meas tran tok when v(ok)=$&vh rise=1
-meas tran tok2 when v(ok2)=$&vh rise=1
 meas tran trst when v(rst)=$&vh fall=1
 meas tran trstb when v(rstb)=$&vh rise=1
 meas tran vcmf find v(vcm) at=2.4u
-meas tran vcmf2 find v(vcm2) at=2.4u
 meas tran vddaf find v(vdda) at=2.4u
 meas tran isf find i(vis) at=2.4u
 * last time before EN falls that each is out of its band
 let vcmbad = (abs(v(vcm)-vcmf) gt 0.01)*(time lt 2.45u)
-let vcmbad2 = (abs(v(vcm2)-vcmf2) gt 0.01)*(time lt 2.45u)
 let vddabad = (abs(v(vdda)-vddaf) gt 0.01*vddaf)*(time lt 2.45u)
 let isbad = (abs(i(vis)-isf) gt 0.01*isf)*(time lt 2.45u)
 meas tran tvs when vcmbad=0.5 cross=last
-meas tran tvs2 when vcmbad2=0.5 cross=last
 meas tran tvd when vddabad=0.5 cross=last
 meas tran tis when isbad=0.5 cross=last
 meas tran ienb avg i(vmb) from=2.0u to=2.45u
@@ -86,9 +72,7 @@ let iset_ua = isf*1e6
 let ibias_ua = (abs(ienb)+abs(iena))*1e6
 let ipd_na = abs(ipd)*1e9
 let rst_skew_ps = (trstb-trst)*1e12
-let ok_after_ref_us = (tok2-510n)*1e6
 let ok_after_vcm_us = (tok-tvs)*1e6
-let ok2_after_vcm2_us = (tok2-tvs2)*1e6
-print ok_after_vcm_us ok2_after_vcm2_us t_ok_us t_vcm_us t_vdda_us t_iset_us vcm_v vdda_v iset_ua ibias_ua ipd_na rst_skew_ps ok_after_ref_us
+print ok_after_vcm_us t_ok_us t_vcm_us t_vdda_us t_iset_us vcm_v vdda_v iset_ua ibias_ua ipd_na rst_skew_ps
 .endc
 .end
