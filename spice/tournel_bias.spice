@@ -62,14 +62,31 @@ xnx x iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 $ 2 uA
 xpt1 xt enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 $ threshold 0.36 uA (ss_cold) to 1.07 uA (ff_hot), gate at vss when on
 xpt2 x enb xt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 $ two in series: l = 20 has a negative pclm at ss
 xkx2 x enp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 $ parks x high
-xxbn xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xxbp xb x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-* delay: a copy of the reference discharges cdl from vdd to the detector's trip; cdl is held at vdd while x
-* is high (no reference, or power-down), so the delay counts from the reference's arrival
+* supply good: a quarter unit cell (w/2, 2 l) fed 2 uA from vdd by a copy of the reference. below the rail
+* replica's cells at about 4 uA its current drops under the 1 uA threshold and q goes high: in a ramp, 0.03 to
+* 0.06 V under vdda's final value (vdd 0.98 V at fs_hot to 1.46 V at ss_cold)
+xqs nq iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 $ 2 uA
+xqsc pd iref nq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
+xqd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xqm qa pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xqp qc qc qa qa sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xqn qc qc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
+xqk q qc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 $ the cell's current against 1 uA
+xqt1 qt pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xqt2 q pd qt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 $ two in series: half the diode's current
+xkq q enp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 $ parks q high
+* xb = nor(x, q): the delay is held at its start while the reference is missing or the supply low
+xxb1p xbm x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xxb2p xb q xbm vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xxb1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xxb2n xb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* delay: a copy of the reference discharges cdl from vdd to the detector's trip; cdl is held at vdd while xb is
+* low (no reference, supply low, or power-down), so the delay counts from the reference's arrival and restarts
+* in a supply ramp
 xnd nd iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 $ 2 uA
 xndc rmp iref nd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 $ self-cascode: a plain copy made ok 31% wider over the corners
-xpc rmp xb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ precharge
-xcdl rmp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: ok 0.50 (fs_hot) to 0.65 us (ss_cold) after EN, bias bench
+xpc rmp xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ precharge; std vt, so it holds rmp up early in a supply ramp
+xcdl rmp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF: ok 0.29 (fs_hot) to 0.37 us (ss_cold) after EN, once vdda and vcm settle
 xdh dh enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 $ header: the lvt detector leaked 151 nA at fs_hot with rmp held at vdd
 xdp r1 rmp dh dh sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 $ detector, half a unit cell
 xdn r1 rmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
