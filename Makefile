@@ -14,7 +14,7 @@ GDS := build/layout/tournel_amp.gds
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim test pytest signoff layout layout-png extract crossings ctrl model twotone spectrum records datasheet clean
+.PHONY: sim test pytest signoff layout layout-png extract crossings ctrl model twotone spectrum records datasheet wakeup-mc clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) passband cm wakeup --corner $(CORNERS) --samples $(SAMPLES)
@@ -43,6 +43,14 @@ layout-png: layout
 extract: layout
 	$(SIGNOFF) run signoff/tournel_amp.toml --only drc,lvs,pex
 	$(SIGNOFF) extract signoff/tournel_amp.toml tournel_amp
+
+# the wakeup bench over 40 mismatch samples at every corner; outside CI. figures in build/wakeup_mc/wakeup_mc.md;
+# a sample with no figure fails the target
+wakeup-mc: layout
+	rm -rf build/wakeup_mc && mkdir -p build/wakeup_mc
+	-$(SIGNOFF) sim $(CONFIG) wakeup --corner $(ALL_CORNERS) --samples 40 -j 2 --out build/wakeup_mc/sim > build/wakeup_mc/sim.log 2>&1
+	$(PYTHON) benches/wakeup_mc.py build/wakeup_mc/sim 40 $(ALL_CORNERS) > build/wakeup_mc/wakeup_mc.md
+	@cat build/wakeup_mc/wakeup_mc.md
 
 # each block's shortest bench once at the four crossings; outside CI
 crossings: layout
