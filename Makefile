@@ -5,6 +5,8 @@ CONFIG := signoff/tournel.toml
 CONFIGS := signoff/tournel.toml signoff/tournel_amp.toml
 CORNER ?= tt
 MC ?= 0
+# parallel simulations of make wakeup-mc
+JOBS ?= 2
 ALL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CORNERS := $(if $(filter all,$(CORNER)),$(ALL_CORNERS),$(CORNER))
 SAMPLES := $(if $(filter 1,$(MC)),40,0)
@@ -48,7 +50,7 @@ extract: layout
 # a sample with no figure fails the target
 wakeup-mc: layout
 	rm -rf build/wakeup_mc && mkdir -p build/wakeup_mc
-	-$(SIGNOFF) sim $(CONFIG) wakeup --corner $(ALL_CORNERS) --samples 40 -j 2 --out build/wakeup_mc/sim > build/wakeup_mc/sim.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) wakeup --corner $(ALL_CORNERS) --samples 40 -j $(JOBS) --out build/wakeup_mc/sim > build/wakeup_mc/sim.log 2>&1
 	$(PYTHON) benches/wakeup_mc.py build/wakeup_mc/sim 40 $(ALL_CORNERS) > build/wakeup_mc/wakeup_mc.md
 	@cat build/wakeup_mc/wakeup_mc.md
 

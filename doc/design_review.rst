@@ -148,15 +148,108 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        amplifier's DRC and LVS pass; ampcm on the extracted amplifier 55.0 to 72.8 deg (``make ampcm``; the row
        is a ``tool:`` open item); planted fault ``tests/faults/mim_closer_to_stub.patch`` fails drc (faults check
        passed)
-   * - R1
+   * - 2.1
      - the wake-up row passes while the filter is still held in reset
      - high
      - t_wake is the later of the outputs' settling and the last release of the reset switches
      - wakeup; ok_time; pytest cases of ``tournel.extract.wake_time``
      - 0.50 to 0.65 us, each the release itself; pytest passes
-   * - R2
+   * - 2.2
      - the amplifier's bandwidth breaks the 0.5 dB ripple, and no row measured ripple
      - medium
      - row passband_ripple; the phase-lead resistor dropped, since on the rail it raised the ripple
      - passband_ripple at every corner and temperature
      - 0.56 to 0.59 dB at tt; 0.608 at ss_cold -40 C, 0.689 at ff_hot 85 C, 0.780 at fs_hot 85 C: open item
+   * - R1
+     - power-down at the fast corner's own trim code: ff_hot's trim search picks code 7, where each unit's
+       complement inverter leaves a standard-Vt PMOS off with 1.98 V across it, 1.567 uA against 1 uA (the bench
+       held code 3, 0.683 uA)
+     - high
+     - high-Vt pull-ups in the bank's complement inverters; the powerdown bench at code 7, every unit on, and no
+       figure unless the trim pins carry code 7
+     - powerdown_current (ff_hot)
+     - @@R1
+   * - R2
+     - the DM loop margin was taken by voltage injection at the amplifier's gates, which the 6 pF feedforward MIM
+       (a large negative Miller capacitance) makes invalid: 150.6 deg at tt against 58.8 by double injection
+     - high
+     - Tian's double injection at the gates, both halves in opposite phase; the closed integrator against
+       -1/(s R C) beside it; the row amp_gain_at_180; no compensation change here (the amplifier's revision)
+     - dm_phase_margin, amp_pm, amp_gain_at_180 (amp bench, every corner); a pytest case runs the bench's own
+       figure lines on four loops of known margin
+     - @@R2
+   * - R3
+     - wake-up measured without offsets: with mismatch the release's DM step is the integrators' own trip points,
+       and 20 samples at ss_cold wake in up to 1.29 us (another seed 1.41 us)
+     - high
+     - @@R3fix
+     - wakeup_mismatch (20 samples at tt, ss_cold and fs_hot, mean + 3 sigma); wakeup; lateref; ok_time;
+       ``make wakeup-mc`` (40 samples at every corner, outside CI)
+     - @@R3
+   * - R4
+     - the drawn amplifier's CMFB row stood as a ``tool:`` open item because its configuration listed the rail,
+       bias and banks as cells with no layout
+     - medium
+     - ``signoff/tournel_amp.toml`` lists the amplifier alone; its deck includes the rail, bias and banks from
+       ``spice/``; the stand-in target ``make ampcm`` goes
+     - amp_cm_phase_margin (ampcm, extracted, every corner); planted fault
+       ``tests/faults/cmfb_reversed_inversion.patch`` fails cm_gain
+     - @@R4
+   * - R5
+     - every res_high_po at w = 1 um, a width the kit can't draw: the heads and sheet were the generic model
+       extrapolated
+     - medium
+     - w = 1.41 um, heads 277.89 ohm and sheet 230.31 ohm/um simulated on the kit at tt and 27 C; every length
+       redrawn; tt stays on code 3
+     - res_table (reshead, tt); passband_edge_typical; passband_edge at tt, sf_cold and fs_hot; a pytest case
+       holds every res_high_po to one of the kit's five widths
+     - @@R5
+   * - 3.a
+     - trim steps of 5.000 % nominal, 5.04 % at the cap-high corner through the MIM's perimeter term
+     - medium
+     - units graded at 4.9 %; MIM bottom plates on the driven side
+     - trim_step (trimstep, every corner, both bank sizes)
+     - @@T
+   * - 3.b
+     - with EN tied to vdd during a supply ramp ``ok`` is high from the start and the capacitors are never held in
+       reset (recovered by 1.32 us at tt)
+     - medium
+     - @@Bfix
+     - @@Bguard
+     - @@B
+   * - 3.c
+     - a CM loop with no 0 dB crossing printed a margin from its low-frequency phase
+     - medium
+     - cmloop and ampcm print -180 deg where the loop gain never crosses 0 dB
+     - cm_phase_margin, amp_cm_phase_margin
+     - @@C
+   * - W1
+     - a series phase lead deepens the sag at tt and the cold corners and collapses the last -0.5 dB crossing
+     - high (wide mode)
+     - no series lead in either mode
+     - not built: the wide mode waits for the amplifier's revision
+     - not built
+   * - W2
+     - with today's amplifier the wide edge misses at the RC-typical corners (+12 to +16 % at fs_hot 85 C)
+     - high (wide mode)
+     - the wide mode waits for the amplifier's revision; its budget from the fitted model first
+     - not built
+     - not built
+   * - W3
+     - a mode switch in series with the kept half of a bank collapses sf_cold's wide edge
+     - high (wide mode)
+     - the kept half wired as today's bank; only the parted half switched
+     - not built
+     - not built
+   * - W4
+     - CI time with the wide figures added, about 2080 s with the bias bench whole
+     - medium
+     - the bias bench's second, late-reference channel dropped (lateref has it); nodes saved only where measured
+     - ``.ci/run`` prints its wall and CPU time
+     - @@W4
+   * - W5
+     - a C2 half's smallest unit on the 5 nm grid steps 5.0008 %
+     - medium (wide mode)
+     - 4.9 % units (built now, row 3.a); the halves not built
+     - trim_step for today's banks; the halves not built
+     - not built (halves); today's banks: see 3.a

@@ -301,3 +301,48 @@ in ngspice on the kit's models; the run that gave each is named.
   `signoff/tournel.toml` changed nothing (it started at 629 s in both runs). The generated logic is not the
   cause: the bias deck at tt ran over 12 minutes with the hand-written cell and with the generated one alike.
   Not mended.
+
+## Third review's repairs
+
+- **Power-down 1.567 uA at ff_hot on code 7**, against 1 uA (the third review's rerun; the bench held code 3, where
+  it read 0.683 uA). Cause: each unit that is on leaves its complement inverter's standard-Vt PMOS off with
+  1.98 V across it at 85 C, and ff_hot's trim search picks code 7, every unit on. Fix: high-Vt pull-ups in the
+  complement inverters, and the powerdown bench at code 7 (it prints no current unless the trim pins carry
+  code 7): 0.0213 uA (`signoff sim signoff/tournel.toml powerdown --corner ff_hot`), @@PD in run S4.
+- **DM margin 146 to 155 deg was not the loop's.** The amp bench broke the loop by voltage injection at the
+  amplifier's gates: 150.6 deg at tt with a crossing at 93 MHz. Cause: the 6 pF feedforward MIM from the input to
+  the second stage's output makes the gate a Miller capacitance of 6 pF (1 - A1 A2), large and negative, so the
+  gate is no high-impedance node and voltage injection alone is invalid there; it disagreed with double injection
+  by about 96 deg at 100 kHz, where the loop gain is 30 dB. Fix: Tian's double injection at the gates, both
+  halves in opposite phase; the closed integrator against -1/(s R C) beside it. The true figures (amp bench, run
+  S4): @@PM. Below 1 MHz T/(1+T) from double injection matches the closed integrator within 0.07 dB; above the
+  crossing the closed integrator keeps +6.9 to +8.7 dB over the ideal up to 10 GHz, a direct path that the loop
+  gain does not carry, so its 10.7 dB peak at tt is part loop peaking and part that plateau (T/(1+T) peaks at
+  5.0 dB). T is not minimum phase (its phase climbs to +157 deg at 0.25 MHz with the gain flat), and the loop
+  phase passes 180 deg with 8.7 to 26.3 dB of loop gain: a conditionally stable loop that a loss of that much gain
+  (compression) could destabilise. Not mended here: amp_pm (60 deg, the project's) and amp_gain_at_180 stay open
+  until the amplifier's revision.
+- **Every poly resistor at w = 1 um, a width the kit can't draw.** The kit's generators draw res_high_po at 0.35,
+  0.69, 1.41, 2.85 and 5.73 um only, so at 1 um the heads and sheet (380 ohm, 324.8 ohm/um) were the generic model
+  extrapolated. Fix: 1.41 um, heads 277.89 ohm and sheet 230.31 ohm/um from two bars simulated on the kit at tt and
+  27 C (reshead); every length redrawn to them. tt stays on code 3 at 0.9929 MHz (run S3: 0.993), within the
+  +/-1 % quantisation budget, so the capacitors were left: scaled to put tt at 1.000 MHz, fs_hot moves to code 4
+  (0.964 MHz at -40 C) and ff_hot further out (`signoff sim signoff/tournel.toml passband`, tt, sf_cold and
+  fs_hot, on a copy). The RC-extreme corners move 0.6 to 0.8 % further out (ss_cold code 3 0.765 against 0.768
+  MHz, ff_hot 1.373 against 1.367), partly through the 4.9 % units below. Still open: the kit's Magic tech file
+  lists the generic resistor before the 1.41 um one, so the name the drawn network extracts under is unconfirmed.
+- **Trim steps of 5.04 % at the cap-high corner** against the specification's 5 %, with units graded at 5.000 %
+  nominal. Cause: the MIM's perimeter term grows with the capacitance corner, and a drawn unit rounds up. Fix:
+  units at 4.9 % of the capacitance below them, bottom plates on the driven side: trim_step @@TS (run S4). The
+  codes now span 0.866 to 1.211 of code 3 (0.864 to 1.216 at 5 %).
+- **`make sim CORNER=tt` on a fresh clone stopped at once**: "layout of tournel_amp: there is no file
+  build/layout/tournel_amp.gds". Cause: the channel's configuration holds the amplifier to its layout, and `sim`
+  did not build it. Fix: `sim`, `crossings` and `model` build the layout first (about 3 s).
+- **The drawn amplifier's CMFB margin stood as a `tool:` open item.** Cause: its configuration listed the rail,
+  bias and banks as cells, and signoff holds a row to the schematic while a listed cell of its bench has no
+  layout. Fix: the configuration lists the amplifier alone and its deck includes the others from `spice/`:
+  amp_cm_phase_margin is judged extracted, @@AMPCM (run S4); `make ampcm` goes.
+- **A CM loop with no 0 dB crossing printed a margin.** Cause: the margin is counted as 180 + phase(ugf) -
+  2 |phase(1 kHz)|, and a loop that never crosses unity (latched or reversed) left phase(ugf) at 0, so its margin
+  came from the low-frequency phase alone. Fix: cmloop and ampcm print -180 deg where there is no crossing, which
+  fails the row; the planted CMFB fault still fails cm_gain (2.95 dB).
