@@ -1,12 +1,14 @@
 Design review: findings and their guards
 ========================================
 
-Each finding of the plan's design review (F1 to F16, "Tournel design review of the plan") and each case of its
-second review (R1, R2): the failing case, its severity, the fix or the reason for none, the run or planted fault
-that guards it, and that guard's result today. Today's results are from run S3, ``make signoff ampcm records``
-of 2026-12-24 (both configurations, five corners, the amplifier extracted with capacitance only, the logic
-generated from its RTL by the stock flow, the other blocks on their schematics), unless another run is named;
-each figure quoted from run S2 reads the same in run S3. Severity: high, the channel misses a binding row or fails
+Each finding of the plan's design review (F1 to F16, "Tournel design review of the plan"), each case of its
+second review (2.1, 2.2) and of its third review ("Third review: the built channel, and the wide-mode revision":
+R1 to R5, its lesser points 3.a to 3.c, and W1 to W5, which concern the wide mode): the failing case, its severity,
+the fix or the reason for none, the run or planted fault that guards it, and that guard's result today. Today's
+results are from run S4, ``.ci/run`` on a clean clone of 2026-12-25 (``make test``: both configurations, five
+corners, the amplifier extracted with capacitance only, the logic generated from its RTL by the stock flow, the
+other blocks on their schematics), unless another run is named. The wide mode is not built, so W1 to W5 read "not
+built" but where a fix was taken into today's channel. Severity: high, the channel misses a binding row or fails
 outright; medium, a row of the project's own or a budget; low, the figures only.
 
 .. list-table::
@@ -27,48 +29,43 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - rows cm_gain and cm_phase_margin (cmloop, every corner); cmstep; latch; planted fault
        ``tests/faults/cmfb_reversed_inversion.patch`` (the three transimpedance cells reversed) with
        ``fails = "spec:cm_gain"``
-     - cm_gain -16.6 dB at worst (ff_hot), margin 54.2 deg at worst (ss_cold, 56.7 at tt); cmstep settles within
-       221 ns (sf_cold) and ends within 6.6 mV; latch 0.70 mV at worst; the fault is caught (faults check
-       passed)
+     - cm_gain -16.6 dB at worst (ff_hot), margin 54.1 deg at worst (ss_cold, 56.6 at tt); cmstep settles within 221 ns (sf_cold) and ends within 6.6 mV; latch 0.70 mV at worst: met; the fault is caught (@@CMF)
    * - F2
      - standard-Vt inverters carry no current at ss_cold and sf_cold
      - high
      - LVT inverter cells throughout; on vdda every cell carries the unit cell's current
      - every row at ss_cold and sf_cold; the amp bench at every corner
-     - every row runs at both cold corners; an amplifier draws 331 to 347 uA at every corner (amp bench)
+     - every row runs at both cold corners; an amplifier draws 329 to 347 uA at every corner (amp bench)
    * - F3
      - the amplifier's share of the passband budget was a quarter of what it is
      - high
      - 50 dB and 40 MHz targets; the rail holds the amplifier's current, so its drift is gm's 1/T alone
      - passband_edge at tt, sf_cold and fs_hot at both temperatures; rows amp_gain and amp_ugb
-     - edge 0.990 to 0.994 MHz (tt), 0.970 to 0.990 (sf_cold), 1.003 to 1.056 (fs_hot): met; amp_ugb 58.4 MHz
-       at worst: met; amp_gain 44.3 dB at fs_hot and 47.7 at ff_hot: open item
+     - edge 0.990 to 0.994 MHz (tt), 0.970 to 0.990 (sf_cold), 1.004 to 1.056 (fs_hot): met; amp_ugb 58.3 MHz at worst: met; amp_gain 44.3 dB at fs_hot and 47.7 at ff_hot: open item
    * - F4
      - amplifier 3's load sizes the one amplifier, and the current budget ignored it
      - medium
      - output stage sized into 6.7 kohm and 2.5 pF, twelve unit cells a side
      - supply_current at tt; the amp bench with amplifier 3's load
-     - 1.080 mA of 1.5: met
+     - 1.085 mA of 1.5: met
    * - F5
      - no dynamic-range scaling: integrator 2 clips near the edge
      - medium
      - integrator 1 scaled by 0.75, integrator 2 by 0.55
      - swing (integrators 1 and 2 against the output at 0.9 MHz)
-     - 0.57 to 0.97 at four corners; 1.21 and 1.11 at ss_cold, where the edge sits at 0.88 MHz: open item
+     - 0.56 to 0.97 at four corners; 1.21 and 1.11 at ss_cold, where the edge sits at 0.87 to 0.89 MHz: open item
    * - F6
      - the output-CM budget divided the amplifiers' offsets by the wrong factor
      - high
      - every inverter a multiple of the unit cell or a load cell tripping within 8 mV of it
      - output_cm_mismatch (40 fixed-seed samples at every corner)
-     - -21.4 to +24.3 mV at 3 sigma (ss_cold and sf_cold worst, run S3): met
+     - -19.0 to +23.0 mV at 3 sigma (ss_cold and sf_cold worst): met
    * - F7
      - the capacitors were released on a bias-only ``ok``
      - high
      - ``ok`` needs the reference present, by a current comparison, and a delay from its arrival
      - lateref (reference 0.5 us late); ok_time; wakeup
-     - release 0.50 to 0.64 us after the late reference, CM within 0.69 mV and DM within 5e-6 mV at 4 us;
-       ``ok`` 0.50 to 0.65 us after EN: met; at the RC-high crossings with 1.98 V (``make crossings``) ``ok``
-       reads 0.757 and 0.797 us, over the project's 0.7 (design failures)
+     - release 0.28 to 0.38 us after the late reference, CM within 0.69 mV and DM within 6e-5 mV at 4 us; ``ok`` 0.29 to 0.37 us after EN: met; at the crossings (``make crossings``, 2026-12-25) ``ok`` reads 0.31 to 0.45 us, within the project's 0.7 (0.757 and 0.797 us before the release moved)
    * - F8
      - the amplifiers' supply gate moved the detectors against the replica
      - medium
@@ -80,32 +77,26 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - medium
      - short benches, faults on short rows
      - ``.ci/run`` prints its wall and CPU time
-     - ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1841 s wall
-       and 177 CPU-minutes on 8 cores, just over the 30 minutes aimed at: the sign-off's spec check took 1483 s,
-       whose last 500 s hold the bias bench alone (about 870 s a corner, six extracted amplifiers; signoff starts
-       it at its first row, ok_time, after every locked row's bench); the drawn amplifier's configuration,
-       ``make ampcm``, the model's records (about 150 s) and the datasheet follow it
+     - @@W4
    * - F10
      - the passband edge cannot hold at the RC-extreme corners
      - high
      - none within the specification: graded trim units of 5 %, tt on code 3; third attempt recorded
      - passband_edge at ss_cold and ff_hot
-     - ss_cold 0.893 / 0.880 MHz on code 0, ff_hot 1.104 / 1.118 MHz on code 7: out of reach, open item with
-       its best figures
+     - ss_cold 0.888 / 0.874 MHz on code 0, ff_hot 1.113 / 1.127 MHz on code 7: out of reach, open item with its best figures; signoff reads the locked row's out_of_reach entries as record files and finds none, so the row stands as an open item
    * - F11
      - the amplifiers followed the supply, the process and the temperature
      - high
      - tournel_rail: a servo replica of two unit cells on the reference's 10 uA sets vdda
      - rail_phase_margin; rail_servo_error; the amp rows at every corner; passband_edge at sf_cold and fs_hot;
        ``make crossings``
-     - rail margin 66.0 to 82.4 deg; vdda within 2.3 mV of the replica; amplifier 331 to 347 uA; edge met at
-       sf_cold and fs_hot; crossings in "Crossings"
+     - rail margin 66.4 to 83.0 deg; vdda within 2.3 mV of the replica; amplifier 329 to 347 uA; edge met at sf_cold and fs_hot; crossings in "Crossings"
    * - F12
      - the high-Vt pass device can't be turned on at ss_cold by a one-stage error amplifier
      - high
      - a common-source output stage that pulls the pass gate to 0.02 V at full drive
      - the rail bench at ss_cold (vdda, headroom, pm_deg); powerdown_current
-     - ss_cold: vdda 1.492 V, 0.128 V of headroom, margin 82 deg; power-down 0.683 uA at ff_hot (run S3): met
+     - ss_cold: vdda 1.492 V, 0.128 V of headroom, margin 83 deg; power-down 0.040 uA at ff_hot on code 7: met
    * - F13
      - unit fingers alone can't close gain, bandwidth and current
      - medium
@@ -122,8 +113,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - row model_edge (model bench, every corner); planted fault ``tests/faults/resistor_digits_swapped.patch``
        (a resistor length's digits swapped in the channel's netlist, which the model's table does not share)
        with ``fails = "spec:model_edge"``
-     - model_edge met at every corner: +0.10 % (ss_cold) to +0.28 % (sf_cold), +0.18 % at tt; the fault is
-       caught at every corner, -7.4 to -8.3 % (faults check passed)
+     - model_edge met at every corner: +0.11 % (ss_cold) to +0.27 % (sf_cold), +0.17 % at tt; the fault is caught (@@FAULT)
    * - F15
      - logic with no clock is not timed: the stock flow with no clock reports a worst slack of 1e+39 ("INF", no
        path), which a figure of slack would read as a pass
@@ -136,30 +126,29 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        (ctrl_sim, Icarus); planted fault ``tests/faults/thermometer_off_by_one.patch`` with
        ``fails = "spec:logic_bench"``; with the clock taken out of a copy's SDC, ctrl_flow exits 1 (design
        failures, "The logic through the stock flow")
-     - setup slack 1.208 ns (slow), hold slack 0.507 ns (fast), no routing, antenna or unrouted violation;
-       ctrl_sim 0 failures and 0 unknown outputs in 2792 checks; the fault is caught (196 failures; faults
-       check passed)
+     - setup slack 1.208 ns (slow), hold slack 0.507 ns (fast), no routing, antenna or unrouted violation; ctrl_sim 0 failures and 0 unknown outputs; the fault is caught (@@THF)
    * - F16
      - the drawn amplifier left the channel on its schematic
      - high
-     - the ``layout`` key of tournel_amp in ``signoff/tournel.toml``; the amplifier has no wire-load estimates
-     - the report's netlist notes; ampcm in ``signoff/tournel_amp.toml``
-     - run S2 names only the bias, rail, capacitor banks and logic as "simulated from the SPICE netlist"; the
-       amplifier's DRC and LVS pass; ampcm on the extracted amplifier 55.0 to 72.8 deg (``make ampcm``; the row
-       is a ``tool:`` open item); planted fault ``tests/faults/mim_closer_to_stub.patch`` fails drc (faults check
-       passed)
+     - the ``layout`` key of tournel_amp in ``signoff/tournel.toml``; the amplifier has no wire-load estimates;
+       ``signoff/tournel_amp.toml`` lists the amplifier alone and includes the rail, bias and banks in its deck (R4)
+     - the report's netlist notes; amp_cm_phase_margin in ``signoff/tournel_amp.toml``; planted fault
+       ``tests/faults/mim_closer_to_stub.patch`` with ``fails = "drc"``
+     - run S4 names only the bias, rail, capacitor banks and logic as "simulated from the SPICE netlist"; the
+       amplifier's DRC and LVS pass; amp_cm_phase_margin 55.0 to 72.8 deg on the extraction: met; the fault is
+       caught (@@MIMF)
    * - 2.1
      - the wake-up row passes while the filter is still held in reset
      - high
      - t_wake is the later of the outputs' settling and the last release of the reset switches
      - wakeup; ok_time; pytest cases of ``tournel.extract.wake_time``
-     - 0.50 to 0.65 us, each the release itself; pytest passes
+     - 0.29 to 0.37 us, each the release itself; pytest passes
    * - 2.2
      - the amplifier's bandwidth breaks the 0.5 dB ripple, and no row measured ripple
      - medium
      - row passband_ripple; the phase-lead resistor dropped, since on the rail it raised the ripple
      - passband_ripple at every corner and temperature
-     - 0.56 to 0.59 dB at tt; 0.608 at ss_cold -40 C, 0.689 at ff_hot 85 C, 0.780 at fs_hot 85 C: open item
+     - 0.56 to 0.59 dB at tt (a sag); 0.607 at ss_cold -40 C (a sag), 0.695 at ff_hot 85 C and 0.781 at fs_hot 85 C (peaks): open item
    * - R1
      - power-down at the fast corner's own trim code: ff_hot's trim search picks code 7, where each unit's
        complement inverter leaves a standard-Vt PMOS off with 1.98 V across it, 1.567 uA against 1 uA (the bench
@@ -168,7 +157,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - high-Vt pull-ups in the bank's complement inverters; the powerdown bench at code 7, every unit on, and no
        figure unless the trim pins carry code 7
      - powerdown_current (ff_hot)
-     - @@R1
+     - 0.040 uA at ff_hot on code 7 (the supply detector of 3.b included; 0.021 uA before it): met
    * - R2
      - the DM loop margin was taken by voltage injection at the amplifier's gates, which the 6 pF feedforward MIM
        (a large negative Miller capacitance) makes invalid: 150.6 deg at tt against 58.8 by double injection
@@ -177,15 +166,15 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        -1/(s R C) beside it; the row amp_gain_at_180; no compensation change here (the amplifier's revision)
      - dm_phase_margin, amp_pm, amp_gain_at_180 (amp bench, every corner); a pytest case runs the bench's own
        figure lines on four loops of known margin
-     - @@R2
+     - dm_phase_margin 55.2 (sf_cold) to 76.3 deg, 58.8 at tt: met; amp_pm missed at tt, ss_cold and sf_cold (open item); amp_gain_at_180 8.7 to 26.3 dB at every corner (open item); closed integrator peaks 7.2 to 11.7 dB over -1/(s R C); pytest passes
    * - R3
      - wake-up measured without offsets: with mismatch the release's DM step is the integrators' own trip points,
        and 20 samples at ss_cold wake in up to 1.29 us (another seed 1.41 us)
      - high
-     - @@R3fix
+     - the release about 0.35 us after EN (``ok``'s delay capacitor 0.65 pF, from 1.25): 0.29 to 0.37 us; common-centroid loads and output stages wait for the amplifier's revision
      - wakeup_mismatch (20 samples at tt, ss_cold and fs_hot, mean + 3 sigma); wakeup; lateref; ok_time;
        ``make wakeup-mc`` (40 samples at every corner, outside CI)
-     - @@R3
+     - mean + 3 sigma 1.04 (tt), 1.20 (ss_cold) and 1.11 us (fs_hot): met; the aim of 1.0 us is not reached (the offsets' size sets the spread); wakeup 0.29 to 0.37 us; lateref release 0.28 to 0.38 us after the reference; ok_time 0.29 to 0.37 us: met; @@MCR
    * - R4
      - the drawn amplifier's CMFB row stood as a ``tool:`` open item because its configuration listed the rail,
        bias and banks as cells with no layout
@@ -194,7 +183,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        ``spice/``; the stand-in target ``make ampcm`` goes
      - amp_cm_phase_margin (ampcm, extracted, every corner); planted fault
        ``tests/faults/cmfb_reversed_inversion.patch`` fails cm_gain
-     - @@R4
+     - 55.0 (ss_cold) to 72.8 deg extracted, 57.4 at tt: met; SIGNOFF PASS for the amplifier's configuration; the fault is caught (cm_phase_margin 54.1 to 75.5 deg, amp_cm_phase_margin 55.0 to 72.8: met; no bench printed -180MF)
    * - R5
      - every res_high_po at w = 1 um, a width the kit can't draw: the heads and sheet were the generic model
        extrapolated
@@ -203,26 +192,26 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        redrawn; tt stays on code 3
      - res_table (reshead, tt); passband_edge_typical; passband_edge at tt, sf_cold and fs_hot; a pytest case
        holds every res_high_po to one of the kit's five widths
-     - @@R5
+     - res_table 0.009 %: met; passband_edge_typical 0.993 MHz on code 3: met; passband_edge met at tt, sf_cold and fs_hot (0.970 to 1.056 MHz); the test passes
    * - 3.a
      - trim steps of 5.000 % nominal, 5.04 % at the cap-high corner through the MIM's perimeter term
      - medium
      - units graded at 4.9 %; MIM bottom plates on the driven side
      - trim_step (trimstep, every corner, both bank sizes)
-     - @@T
+     - 4.87 (ff_hot) to 4.95 % (ss_cold, c2's bank): met
    * - 3.b
      - with EN tied to vdd during a supply ramp ``ok`` is high from the start and the capacitors are never held in
        reset (recovered by 1.32 us at tt)
      - medium
-     - @@Bfix
-     - @@Bguard
-     - @@B
+     - ``ok`` also waits for a supply-good detector (a quarter unit cell on vdd fed from the reference, against 1 uA), whose delay restarts while the supply is low
+     - rows supplyramp_release and supplyramp_settle (supplyramp: EN tied to vdd, vdd ramping at 0.18 V/us, tt and ss_cold)
+     - released at vdd 1.26 V (tt) and 1.53 V (ss_cold), at least 1.0 V: met; settled before vdd reaches 1.62 V: met. Without the detector the release reads 0 V; with this deck and no mismatch the old bias also settled by 1.62 V, so the settling row alone does not tell the two apart
    * - 3.c
      - a CM loop with no 0 dB crossing printed a margin from its low-frequency phase
      - medium
      - cmloop and ampcm print -180 deg where the loop gain never crosses 0 dB
      - cm_phase_margin, amp_cm_phase_margin
-     - @@C
+     - cm_phase_margin 54.1 to 75.5 deg, amp_cm_phase_margin 55.0 to 72.8: met; no bench printed -180
    * - W1
      - a series phase lead deepens the sag at tt and the cold corners and collapses the last -0.5 dB crossing
      - high (wide mode)

@@ -30,45 +30,52 @@ Pins: `inp inn outp outn vcm iref en trim0 trim1 trim2 vdd vss`. Integrator 2's 
 
 ## Results
 
-All figures from **run S3**: `make signoff ampcm records` of 2026-12-24 (`signoff run` of `signoff/tournel.toml`
-and `signoff/tournel_amp.toml`), five corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C RC high; ff_hot 1.98 V 85 C RC
-low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C), the amplifier extracted from its layout (capacitance only), the
-logic from its routed netlist, the rail, bias and capacitor banks on their schematics. Both end **SIGNOFF OPEN**: every failure is on
-`signoff/pending`.
+All figures from **run S4**: `.ci/run` on a clean clone of 2026-12-25 (`make test`: `signoff run` of
+`signoff/tournel.toml` and `signoff/tournel_amp.toml`), five corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C RC high;
+ff_hot 1.98 V 85 C RC low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C), the amplifier extracted from its layout
+(capacitance only), the logic from its routed netlist, the rail, bias and capacitor banks on their schematics. The
+channel's configuration ends **SIGNOFF OPEN** (every failure is on `signoff/pending`), the drawn amplifier's
+**SIGNOFF PASS**.
 
 | row (specification) | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 0.994 / 0.990 | 0.880 (ss_cold 85 C), 1.118 (ff_hot 85 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
+| passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 0.994 / 0.990 | 0.874 (ss_cold 85 C), 1.127 (ff_hot 85 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
 | output CM - VCM | +/-40 mV | 0.33 | 0.69 (sf_cold) | met |
-| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -21.1 / +23.5 | -21.4 (ss_cold) / +24.3 (sf_cold) | met |
+| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -18.2 / +22.0 | -19.0 (ss_cold) / +23.0 (sf_cold) | met |
 | each integrator's CM gain, CMFB active | <= -6 dB | -18.0 | -16.6 (ff_hot) | met |
-| each integrator's CM loop phase margin | >= 50 deg | 56.7 | 54.2 (ss_cold) | met |
-| amplifier DM phase margin in its integrator | >= 50 deg | 150.6 | 146.4 (sf_cold) | met |
-| rail loop phase margin | >= 50 deg | 71.6 | 66.0 (ff_hot) | met |
-| drawn amplifier's CMFB phase margin, extracted | >= 50 deg | 57.4 | 55.0 (ss_cold) | met by `make ampcm`; the row is a `tool:` open item |
-| wake-up from EN | <= 1.5 us | 0.627 | 0.648 (ss_cold) | met |
-| enabled supply current (tt only) | <= 1.5 mA | 1.080 | | met |
-| power-down current (ff_hot only) | <= 1 uA | | 0.683 | met |
-| model passband edge against transistors | +/-3 % | +0.18 | +0.28 (sf_cold) | met |
+| each integrator's CM loop phase margin | >= 50 deg | 56.6 | 54.1 (ss_cold) | met |
+| amplifier DM phase margin in its integrator (double injection) | >= 50 deg | 58.8 | 55.2 (sf_cold) | met |
+| rail loop phase margin | >= 50 deg | 72.3 | 66.4 (ff_hot) | met |
+| drawn amplifier's CMFB phase margin, extracted | >= 50 deg | 57.4 | 55.0 (ss_cold) | met |
+| wake-up from EN | <= 1.5 us | 0.359 | 0.372 (ss_cold) | met |
+| wake-up, mean + 3 sigma of 20 mismatch samples (tt, ss_cold, fs_hot) | <= 1.5 us | 1.042 | 1.202 (ss_cold) | met |
+| enabled supply current (tt only) | <= 1.5 mA | 1.085 | | met |
+| power-down current (ff_hot only, code 7) | <= 1 uA | | 0.040 | met |
+| model passband edge against transistors | +/-3 % | +0.17 | +0.27 (sf_cold) | met |
 | logic against its reference model; unknown outputs after EN falls | 0; 0 | 0; 0 | | met |
 | logic setup and hold slack, slow and fast flow corners, 5 % derate | >= 0 ns | | 1.208 (setup), 0.507 (hold) | met |
 | logic routing DRC, antenna and unrouted nets | 0 | 0 | | met |
 | HD3, 200 kHz, 0.8 Vpp (stretch) | <= -50 dBc | -70.0 | -66.5 (fs_hot) | met |
 | output noise 10 kHz to 1 MHz (stretch) | <= 150 uVrms | 105.9 | 132.1 (fs_hot) | met |
 
-The project's own rows in the same run: amplifier DC gain 53.8 dB at tt against 50 (open at ff_hot 47.7 and
-fs_hot 44.3), unity-gain bandwidth 58.4 MHz at worst; passband ripple 0.56 to 0.59 dB at tt (open at fs_hot and
-ff_hot 85 C and ss_cold -40 C, up to 0.78 dB); vdda within 1 % 0.23 to 0.27 us after EN; ripple on vdda 1.14 mV
-at tt (open at ss_cold and sf_cold, 2.60 and 2.42 mV); `ok` 0.50 to 0.65 us after EN; no CM latch (0.70 mV at
-worst); CM step settled within 221 ns; integrator swing at 0.9 MHz at most 0.97 of the output (open at ss_cold,
-1.21); the routed logic on transistors gives every output right at all 32 input vectors and five corners. DRC
-and LVS of the drawn amplifier pass; the four planted faults (two in circuits, one in the layout, one in the
-logic) are caught. The model's two-tone and long-spectrum records are in the design notes, section 11: they are
-the model's, whose only non-linearity is the output clip, and they do not predict the transistors' distortion.
-Every row with its limit, worst figure, corner and tag (model, schematic or extracted), every figure at each
-corner, and the plots are in the datasheet. The reasoning, budgets and open causes are in the design notes, each
-design failure with its cause and fix in the design failures, each review finding's guard in the review table,
-and the crossings' figures in "Crossings" (all in `doc/`).
+The project's own rows in the same run. Open: amplifier DC gain 53.8 dB at tt against 50 (44.3 at fs_hot, 47.7 at
+ff_hot); the amplifier's DM margin against the project's 60 deg (58.8 at tt, 55.2 at sf_cold); the DM loop gain at
+its 180 deg crossings, 8.7 to 26.3 dB against none above 0 dB (a conditionally stable loop, left for the
+amplifier's revision); passband ripple 0.56 to 0.59 dB at tt, 0.607 at ss_cold -40 C and up to 0.78 dB at fs_hot
+85 C against 0.6; integrator swing at 0.9 MHz 1.21 of the output at ss_cold; ripple on vdda 2.60 and 2.42 mV at
+the 1.62 V cold corners against 2 (1.14 at tt). Met: unity-gain bandwidth 58.3 MHz at worst; vdda within 1 %
+0.24 to 0.27 us after EN; `ok` 0.29 to 0.37 us after EN; the late reference released 0.28 to 0.38 us after it
+arrives; no CM latch (0.70 mV at worst); CM step settled within 221 ns; trim steps 4.87 to 4.95 % against 5 %;
+the ladder's resistors on the kit within 0.009 % of the model's table; with EN tied to vdd during a supply ramp
+the capacitors released at vdd 1.26 V (tt) and 1.53 V (ss_cold), the channel settled by 1.62 V; the routed logic
+on transistors gives every output right at all 32 input vectors and five corners. DRC and LVS of the drawn
+amplifier pass; the four planted faults (two in circuits, one in the layout, one in the logic) are caught. The
+model's two-tone and long-spectrum records are in the design notes, section 11: they are the model's, whose only
+non-linearity is the output clip, and they do not predict the transistors' distortion. Every row with its limit,
+worst figure, corner and tag (model, schematic or extracted), every figure at each corner, and the plots are in
+the datasheet. The reasoning, budgets and open causes are in the design notes, each design failure with its cause
+and fix in the design failures, each review finding's guard in the review table, and the crossings' figures in
+"Crossings" (all in `doc/`).
 
 ## Set up, run and test
 
@@ -81,7 +88,7 @@ make test
 
 `make test` runs the Python tests (pytest), draws the amplifier (`make layout`), runs `signoff run` on both
 configurations in `signoff/` (the drawn amplifier's configuration judges its CMFB margin on the extraction), the model's records (`make records`) and writes a datasheet from that
-run into `build/datasheet/` (`.ci/run` on a clean clone with an empty HOME: 1841 s wall, 177 CPU-minutes on 8 cores). **Only a last line of SIGNOFF PASS is signed
+run into `build/datasheet/` (`.ci/run` on a clean clone with an empty HOME, run S4: @@CIT). **Only a last line of SIGNOFF PASS is signed
 off**; SIGNOFF OPEN means that everything that failed is on `signoff/pending`. CI runs `.ci/run`, which checks for
 the tools, installs the Python packages, prints `signoff/pending` and its own time, and calls `make test`.
 
@@ -96,7 +103,11 @@ module draws the layout's picture (`make layout-png`).
 Other targets:
 - `make sim CORNER=tt` runs the whole filter on transistors in ngspice: the AC response with the trim search,
   the output common mode and the start-up after EN (`signoff sim`, which prints "Not a sign-off").
-- `make sim CORNER=all MC=1` adds the slow and fast corners and the fixed-seed mismatch run of the output CM.
+- `make sim CORNER=all MC=1` adds the slow and fast corners and the fixed-seed mismatch runs of the output CM and
+  the wake-up.
+- `make wakeup-mc` runs the wake-up over 40 fixed-seed mismatch samples at every corner (outside CI; `JOBS=N`
+  simulations at once, 2 by default) and writes each corner's mean, sigma, mean + 3 sigma, least and greatest to
+  `build/wakeup_mc/wakeup_mc.md`.
 - `make layout` draws the amplifier with its CMFB in Magic from the kit's device generators (input cells and
   detectors in common centroid) into `build/layout/tournel_amp.gds`; `make extract` runs DRC and LVS
   (`signoff run signoff/tournel_amp.toml --only drc,lvs,pex`) and writes the extracted netlist
@@ -124,7 +135,8 @@ Other targets:
 - `layout/`: `rows.tcl` (placement and routing of kit devices in two rows), `gen_amp.py` (writes
   `tournel_amp.tcl` from the amplifier's netlist), `png.py` (the layout's picture).
 - `benches/`: plain ngspice decks (`cm`, `cmloop`, `wakeup`, `supply`, `powerdown`, `hd3`, `noise`, `amp`, `rail`,
-  `ampcm`, and the project's `bias`, `cmstep`, `swing`, `lateref`, `latch`), the specification's bench
+  `ampcm`, and the project's `bias`, `cmstep`, `swing`, `lateref`, `latch`, `trimstep`, `supplyramp`), the
+  resistors' heads and sheet on the kit (`reshead.py`), the wake-up's mismatch summary (`wakeup_mc.py`), the specification's bench
   (`fixture.spice`, with the supplies, reference and trim pins in `supplies.spice`), each integrator in the
   filter's conditions (`integrators.spice`), the trim-search command (`passband.py`), the model bench
   (`model.py`) and its records (`model_records.py`, `model_records.toml`), the logic's benches (`ctrl_sim.py`,

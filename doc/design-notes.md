@@ -1,15 +1,13 @@
 # Tournel design notes
 
 The channel as built: its blocks, the equations that size them, and the figures that show where they hold and
-where they fail. **Run S2** is `make layout signoff` of 2026-12-24: both configurations, five corners, the
-amplifier extracted from its layout (capacitance only), the rail, bias, capacitor banks and logic on their
-schematics; 40 mismatch samples a corner for the output CM. Its per-corner values are in
-`build/signoff/tournel/spec/values.csv` after a run. **Run S3** is `make signoff ampcm records` of 2026-12-24:
-the same with the logic generated from its RTL by the stock flow, the model bench and the logic's benches; every
-analog figure that these notes quote from run S2 reads the same in run S3 to the digits given, but power-down
-(0.683 against 0.686 uA at ff_hot) and the mismatch run (section 7), whose draws follow the netlist that the
-generated logic changed. Sections 11 and 12 and the datasheet are from run S3. Run S1 is the first
-cut's sign-off, on the plan's first revision.
+where they fail. **Run S4** is `.ci/run` on a clean clone of 2026-12-25 (`make test`): `signoff run` of both
+configurations at five corners, the amplifier extracted from its layout (capacitance only), the logic from its
+routed netlist, the rail, bias and capacitor banks on their schematics; 40 mismatch samples a corner for the output
+CM and 20 at tt, ss_cold and fs_hot for the wake-up. Its per-corner values are in
+`build/signoff/tournel/spec/values.csv` after a run, and in the datasheet. Every figure here is from run S4 unless
+another run is named. Run S3 (`make signoff ampcm records` of 2026-12-24) is the channel before the third review's
+repairs, run S2 the same channel with the hand-written logic, run S1 the first cut's sign-off.
 
 ## 1. Structure
 
@@ -40,9 +38,15 @@ is scaled by 0.75 and integrator 2's by 0.55 (design-review F5):
 | y2 | 14.67 k | | 11.00 k |
 | y3 | | 36.36 k (crossed) | 20 k (loss) |
 
-The capacitors have no phase-lead resistor: on the rail the amplifier's excess phase is small, and a lead of
-124 ohm raised the ripple at tt from 0.536 to 0.583 dB and lowered the edge from 1.019 to 0.972 MHz (tuning
-sweep of the whole channel at tt on code 3, with the amplifier's first round on the rail).
+The capacitors have no phase-lead resistor: at tt and the cold corners the integrators are lossy and the response
+sags, and a lead adds to the loss; a lead of 124 ohm raised the ripple at tt from 0.536 to 0.583 dB and lowered the
+edge from 1.019 to 0.972 MHz (tuning sweep of the whole channel at tt on code 3, with the amplifier's first round on
+the rail; design-review W1).
+
+Resistors are res_high_po 1.41 um wide, a width the kit draws and models: 277.89 ohm of heads plus 230.31 ohm/um at
+tt and 27 C, from two bars simulated on the kit (bench reshead), and every length is drawn to them
+(`tournel/model.py`); at their drawn lengths on the kit the ladder's resistors are within 0.009 % of the table
+(row res_table, tt).
 
 ## 3. The rail
 
@@ -61,14 +65,14 @@ pfet_01v8_hvt, 150 um at L = 0.15. The load is steep (199 unit cells, g_L about 
 Miller compensation from the pass gate to vdda (C_m = 0.2 pF) splits the gate and output poles. In power-down the
 pass gate goes to vdd, vdda and iset to vss.
 
-| rail bench, run S2 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| rail bench, run S4 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| pm_deg (Tian probe at the feedback input) | 71.6 | 82.4 | 66.0 | 79.7 | 67.8 |
+| pm_deg (Tian probe at the feedback input) | 72.3 | 83.0 | 66.4 | 80.2 | 68.2 |
 | vdda_v | 1.241 | 1.492 | 1.018 | 1.468 | 1.044 |
 | headroom_v (vdd - vdda) | 0.559 | 0.128 | 0.962 | 0.152 | 0.576 |
 | verr_mv (vdda - replica) | +0.10 | -1.78 | +1.11 | -2.28 | +0.07 |
 | iamp_ua (one amplifier) | 340.3 | 332.9 | 347.1 | 331.6 | 345.0 |
-| t_settle_us (EN to 1 %) | 0.259 | 0.266 | 0.232 | 0.266 | 0.243 |
+| t_settle_us (EN to 1 %) | 0.261 | 0.268 | 0.236 | 0.268 | 0.245 |
 | ripple_mv (1 MHz, 0.8 Vpp out) | 1.14 | **2.60** | 0.35 | **2.42** | 0.18 |
 | irail_ua (rail and VCM replica) | 36.1 | 37.3 | 34.5 | 37.1 | 33.6 |
 
@@ -83,21 +87,29 @@ drain follows iset and the copy holds 10 uA with 0.12 V across its output at ss_
     v(d1) = v(iset) - [vsg(xp4, 2 uA) - vsg(xps, 1.67 uA a unit)] = v(iset) - 14 to 16 mV
 
 The VCM replica is one unit cell on vdda with 0.97 pF. `ok`: a 2 uA copy of the reference against a threshold
-current made without it, then a 2 uA copy discharging 1.25 pF from vdd to a half unit cell's trip,
-t_ok = t_x + C (vdd - v_trip) / 2 uA.
+current made without it (x), and a supply-good detector (q, section 8); while either holds, a precharge keeps a
+0.65 pF MIM at vdd, and then a 2 uA copy of the reference discharges it to a half unit cell's trip:
 
-| bias bench, run S2 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+    t_ok = max(t_x, t_q) + C (vdd - v_trip) / 2 uA,   0.29 (fs_hot) to 0.37 us (ss_cold) after EN
+
+which is 0.12 to 0.13 us after VCM has settled (0.05 us at fs_hot). With 1.25 pF (run S3) `ok` came at 0.50 to
+0.65 us, and at the RC-high crossings with 1.98 V at 0.76 and 0.80 us.
+
+| bias bench, run S4 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| t_ok_us | 0.627 | 0.648 | 0.605 | 0.624 | 0.500 |
-| t_vcm_us (10 mV) | 0.234 | 0.242 | 0.223 | 0.228 | 0.237 |
+| t_ok_us | 0.360 | 0.374 | 0.342 | 0.359 | 0.289 |
+| ok_after_vcm_us | 0.123 | 0.129 | 0.117 | 0.128 | 0.049 |
+| t_vcm_us (10 mV) | 0.237 | 0.245 | 0.226 | 0.231 | 0.240 |
 | iset_ua | 10.01 | 9.91 | 10.10 | 9.94 | 10.01 |
 | vcm_v | 0.654 | 0.717 | 0.599 | 0.644 | 0.671 |
-| ibias_ua (with the 10 uA to iset) | 27.7 | 27.2 | 28.3 | 27.2 | 27.6 |
-| ipd_na (bias and logic) | 8.8 | 7.5 | 26.0 | 7.2 | 43.1 |
+| ibias_ua (with the 10 uA to iset) | 32.6 | 31.4 | 33.5 | 31.5 | 32.7 |
+| ipd_na (bias and logic) | 16.3 | 11.4 | 45.7 | 11.5 | 91.9 |
 
-The bench's `t_iset_us` (iset's current within 1 %) reads 0.44 us at tt while the iset node stays within 0.1 mV
-from 0.15 us on: it follows the simulator's time step at the second channel's reference breakpoint, so no row
-reads it.
+The bench runs one channel; the late reference is the lateref bench's (release 0.28 to 0.38 us after the
+reference arrives, CM within 0.69 mV and DM within 6e-5 mV at 4 us). Its `t_iset_us` (iset's current within
+1 %) reads 0.63 us at ff_hot while the node settles by 0.15 us at the other corners; no row reads it. The supply
+detector draws its 2 uA from vdd while enabled, which with the rest of the `ok` logic takes the bias from 27.7 to
+32.6 uA at tt (run S2 to run S4); in power-down it adds to ipd_na, 91.9 nA at fs_hot against 43.1 in run S2.
 
 ## 5. The amplifier
 
@@ -133,20 +145,39 @@ from the output stage, current from the cell count.
 | transimpedance | unit | 3 (shared) | 15 | |
 | total | | | 340 (amp bench, tt) | |
 
-| amp bench, run S2 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| amp bench, run S4 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| adc_db | 53.8 | 57.4 | **47.7** | 57.6 | **44.3** |
-| ugb_mhz | 70.1 | 84.5 | 58.4 | 81.4 | 60.1 |
-| pm_deg (DM, in the integrator) | 150.6 | 148.5 | 152.1 | 146.4 | 154.8 |
-| idd_ua | 340.1 | 332.1 | 346.9 | 330.8 | 344.9 |
-| gm_cm_us | 236 | 268 | 199 | 269 | 187 |
-| g_cmfb_us | 12620 | 13500 | 5160 | 6275 | 3117 |
-| cm_err_mv | 0.33 | 0.32 | 0.41 | 0.71 | -0.15 |
+| adc_db | 53.8 | 57.3 | **47.7** | 57.5 | **44.3** |
+| ugb_mhz | 70.0 | 83.9 | 58.3 | 81.0 | 60.0 |
+| pm_deg (DM, double injection, in the integrator) | **58.8** | **58.1** | 67.1 | **55.2** | 76.3 |
+| loop crossing (MHz) | 20.0 | 23.5 | 19.0 | 24.3 | 19.2 |
+| gain_at_180_db (at MHz) | **10.8** (7.6) | **8.8** (9.6) | **18.3** (4.2) | **8.7** (10.5) | **26.3** (1.5) |
+| cl_peak_db, closed integrator against -1/(s R C) (at MHz) | 10.7 (13.3) | 11.1 (15.0) | 9.0 (12.6) | 11.7 (15.9) | 7.2 (11.9) |
+| idd_ua | 340.0 | 330.1 | 346.8 | 329.4 | 344.8 |
+| gm_cm_us | 236 | 269 | 199 | 268 | 187 |
+| g_cmfb_us | 12620 | 13460 | 5158 | 6251 | 3116 |
+| cm_err_mv | 0.33 | 0.32 | 0.41 | 0.72 | -0.15 |
+
+Bold: a miss of a row of the project's own (amp_gain 50 dB, amp_pm 60 deg, amp_gain_at_180 0 dB); the locked
+dm_phase_margin (50 deg) holds at every corner, 55.2 deg at worst.
 
 50 dB fails at the hot corners, where the unit cell's gm/gds is 19 to 25 and each inner stage, held below a CM
 gain of 0.5 with one or two load cells of latch margin, gives 3 to 8. The loop gain flattens near 0 dB above
 60 MHz (the integrating capacitor feeds the input), so the bandwidth figure moves by several MHz with small
 changes.
+
+The DM loop is broken at the gates by Tian's double injection, both halves driven in opposite phase so the CM loop
+stays closed, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone is invalid at this node: the 6 pF
+feedforward MIM makes the gate a Miller capacitance of 6 pF (1 - A1 A2), large and negative, and there it read 146
+to 155 deg (run S3) where double injection reads 55 to 76 deg. T is not minimum phase: its phase climbs to +157 deg
+at 0.25 MHz while its gain is flat, and it passes 180 deg below the 0 dB crossing with 8.7 (sf_cold) to 26.3 dB (fs_hot, at 1.5 MHz) of loop gain (row
+amp_gain_at_180): the loop is conditionally stable, and a loss of that much gain (compression) could destabilise
+it. Beside it the bench closes the same integrator, drives it through its 20 kohm input resistors and divides its
+response by -1/(s R C) (cl_peak_db). Below 1 MHz T/(1+T) matches the closed integrator within 0.07 dB; above the
+crossing the closed integrator keeps +6.9 to +8.7 dB over the ideal up to 10 GHz, a direct path that T does not
+carry, so its peak is part loop peaking and part that plateau (at tt T/(1+T) peaks at 5.0 dB, the closed integrator
+at 10.7 dB near 13 MHz; `signoff sim signoff/tournel.toml amp` at each corner, 2026-12-24). The amplifier's
+revision compensates the loop; here it is measured.
 
 Noise split at tt (one amplifier in a lossy integrator, 10 kHz to 1 MHz, first round of this amplifier): stage-1
 loads 40.1 uVrms, stage-1 input 33.1, the 20 kohm resistors 28.7, stage-2 input 17.7, stage-2 loads 17.2, output
@@ -156,40 +187,76 @@ the fourth input cell (loads scaled alike) took the channel's noise at tt from 1
 
 ## 6. Trim and the passband-edge budget
 
-Eight codes, C(code) = C(3) 1.05^(code - 3): each unit 5 % of the capacitance below it, 0.864 to 1.216 of code 3.
-The code is chosen at the corner's process, 27 C and 1.8 V, then held.
+Eight codes, C(code) = C(3) 1.049^(code - 3): each unit 4.9 % of the capacitance below it, 0.866 to 1.211 of code 3.
+At 5.000 % nominal the MIM's perimeter term made a step of 5.04 % at the cap-high corner; at 4.9 % the largest step
+of either bank size through its own switches is 4.95 % at ss_cold, c2's 8.73 pF bank (row trim_step, every corner: 4.87 to 4.95 %). Each MIM's bottom plate (m3)
+is on the driven side b, its top plate on the switched virtual-ground side a. The complement inverters that drive
+the units' PMOS switches have high-Vt pull-ups: with a standard-Vt PMOS off and 1.98 V across it, each unit that is
+on leaked, 1.567 uA at ff_hot on code 7 (design-review R1). The code is chosen at the corner's process, 27 C and
+1.8 V, then held.
 
-| term (RC-typical corners) | budget | run S2 |
+| term (RC-typical corners) | budget | run S4 |
 |---|---|---|
 | quantisation (tt centred on code 3) | +/-1.0 % | tt 0.993 MHz on code 3; sf 0.983, fs 1.022 on code 3 |
-| temperature, with the amplifier's gm following 1/T on the rail | +2.9 / -3.2 % with -/+ 1.0 % | tt +0.1 / -0.3 %; sf +0.7 / -1.3 %; fs -1.8 / +3.4 % |
+| temperature, with the amplifier's gm following 1/T on the rail | +2.9 / -3.2 % with -/+ 1.0 % | tt +0.2 / -0.3 %; sf +0.7 / -1.3 %; fs -1.8 / +3.3 % |
 | extraction after trim | +/-0.3 % | the amplifier extracted in every row |
-| result | 0.94 to 1.06 MHz | tt 0.994 / 0.990, sf_cold 0.990 / 0.970, fs_hot 1.003 / 1.056 (-40 / 85 C): met |
+| result | 0.94 to 1.06 MHz | tt 0.994 / 0.990, sf_cold 0.990 / 0.970, fs_hot 1.004 / 1.056 (-40 / 85 C): met |
 
-At the RC-extreme corners the code search runs out: ss_cold's code 3 reads 0.768 MHz and code 0 0.893 / 0.880
-at -40 / 85 C; ff_hot's code 3 reads 1.367 MHz and code 7 1.104 / 1.118 (design-review F10; third attempt in the
-design failures). Ripple (a row of the project's own, 0.6 dB): 0.56 to 0.59 dB at tt, up to 0.78 dB at fs_hot
-85 C, where the amplifier is weakest.
+At the RC-extreme corners the code search runs out: ss_cold's code 3 reads 0.765 MHz and code 0 0.888 / 0.874
+at -40 / 85 C; ff_hot's code 3 reads 1.373 MHz and code 7 1.113 / 1.127 (design-review F10; third attempt in the
+design failures). Against run S3 (0.893 / 0.880 and 1.104 / 1.118) both moved 0.6 to 0.8 % further out: the 4.9 %
+units span less, and the 1.41 um resistors vary a little more over the RC corners. Ripple (a row of the project's
+own, 0.6 dB): 0.56 to 0.59 dB at tt, a sag; up to 0.78 dB at fs_hot 85 C, a peak, where the amplifier is weakest
+(open items).
 
 ## 7. Common-mode loops
 
 Each integrator's own loop: H(s) = (sC - gm_cm) / (G + sC(1 + R(G + gm_cm))), |H| = gm_cm / G at low frequency.
-Run S2, cmloop: largest CM gain -16.6 dB (ff_hot) against -6; CMFB margin 54.2 (ss_cold) to 75.5 deg, 56.7 to
-62.8 at tt. The phase has a plateau of -115 to -125 degrees from 5 to 20 MHz (the output CM pole and the
-capacitors' doublet), and the 0.4 pF across the transimpedance cells sets where the crossover lands on it; a
-larger capacitor brings its right-half-plane zero gm_ti/(2 pi Cc) down into the loop. cmstep: settles within
-221 ns (sf_cold), ends within 6.6 mV of VCM. Between integrators, the crossed wires close positive CM loops of
-gain |H1 H2| and |H2 H3| ("Stability Analysis of Fully-Differential Active-RC Filters with CMFB Networks",
-sections 2 and 3): about -40 dB at worst (ff_hot, integrators 1 and 2) from run S2's CM gains; the latch bench returns from a latched guess to
-within 0.70 mV of VCM at every corner. Output CM: -0.15 to +0.69 mV; 40 mismatch samples within -21.4 to
-+24.3 mV at 3 sigma (run S3; ss_cold and sf_cold worst; -19.5 to +24.5 in run S2).
+cmloop: largest CM gain -16.6 dB (ff_hot) against -6; CMFB margin 54.1 (ss_cold) to 75.5 deg, 56.6 to 62.7 at tt.
+A loop with no unity-gain crossing prints -180 deg, a failing figure, not a margin from its low-frequency phase.
+The phase has a plateau of -115 to -125 degrees from 5 to 20 MHz (the output CM pole and the capacitors'
+doublet), and the 0.4 pF across the transimpedance cells sets where the crossover lands on it; a larger capacitor
+brings its right-half-plane zero gm_ti/(2 pi Cc) down into the loop. cmstep: settles within 221 ns (sf_cold), ends
+within 6.6 mV of VCM. Between integrators, the crossed wires close positive CM loops of gain |H1 H2| and |H2 H3|
+("Stability Analysis of Fully-Differential Active-RC Filters with CMFB Networks", sections 2 and 3): about -40 dB
+at worst (ff_hot, integrators 1 and 2) from the CM gains; the latch bench returns from a latched guess to within
+0.70 mV of VCM at every corner. Output CM: -0.15 to +0.69 mV; 40 mismatch samples within -19.0 to +23.0 mV at 3
+sigma (ss_cold and sf_cold worst; -21.4 to +24.3 in run S3, whose draws followed another netlist).
 
 ## 8. Wake-up
 
 EN starts the bias, the rail and the amplifiers at once, with the capacitors shorted. iset within 1 % by about
-0.15 us, vdda within 1 % by 0.23 to 0.27 us (rail bench), VCM within 10 mV by 0.22 to 0.24 us (bias bench), `ok`
-at 0.50 to 0.65 us, 0.26 to 0.41 us after VCM. The wake-up row reads 0.50 to 0.65 us, the release itself (run
-S2).
+0.15 us, vdda within 1 % by 0.24 to 0.27 us (rail bench), VCM within 10 mV by 0.23 to 0.25 us (bias bench), `ok`
+at 0.29 to 0.37 us, 0.12 to 0.13 us after VCM. With no mismatch the integrators start from zero and the wake-up row
+reads the release itself, 0.29 (fs_hot) to 0.37 us (ss_cold).
+
+With mismatch the shorted integrators sit at their own trip points, and after the release the output moves to the
+filter's DC offset, ringing on the complex poles (0.51 us): the wake-up is the offsets' step settling to 5 mV. The
+release therefore comes as soon as the rail, VCM and the CM have settled, about 0.35 us after EN (0.65 in run S3),
+and the row wakeup_mismatch holds mean + 3 sigma of 20 samples within 1.5 us:
+
+| wakeup, 20 mismatch samples, run S4 | tt | ss_cold | fs_hot |
+|---|---|---|---|
+| mean (us) | 0.702 | 0.787 | 0.687 |
+| sigma (us) | 0.113 | 0.138 | 0.139 |
+| mean + 3 sigma (us) | 1.042 | 1.202 | 1.105 |
+| least / greatest (us) | 0.357 / 0.891 | 0.371 / 1.015 | 0.295 / 0.958 |
+
+The aim of 1.0 us at mean + 3 sigma is not reached. An earlier release moves the mean only: the spread follows
+the offsets' size. In a sample of another draw at ss_cold the output steps to about -25 mV after the release
+against a final -9.4 mV and overshoots to +5.4 mV at 1.2 us (`signoff sim signoff/tournel.toml wakeup --corner
+ss_cold --samples 20`, 2026-12-24, before the resistors' new width changed the draws; mean + 3 sigma 1.40 us
+there). The offsets come mostly from the stage-1 and stage-2 loads and the output stages, which go into common
+centroid when the amplifier is revised (design-review R3). @@MC
+
+Supply ramp. `ok` also waits for a supply-good detector: a quarter unit cell on vdd fed 2 uA by a copy of the
+reference, whose current falls under a 1 uA threshold while vdd is below what the rail needs, so in a ramp it
+trips 0.03 to 0.06 V under vdda's final value. With EN tied to vdd while vdd ramps at 0.18 V/us, the capacitors are
+released at vdd 1.26 V at tt and 1.53 V at ss_cold (row supplyramp_release, at least 1.0 V: the lowest regulated rail of any corner), and the
+channel has settled by the time vdd reaches 1.62 V (row supplyramp_settle, 1.5 us). Before the detector `ok` was
+high from the start of a ramp and the capacitors were never held in reset; with this deck and no mismatch the old
+bias also settled before vdd reached 1.62 V, so the release row, not the settling row, tells the two apart (the
+old bias prints 0 V there).
 
 ## 9. Layout
 
@@ -204,20 +271,22 @@ plates at its own end.
 
 ![layout](tournel_amp_layout.png)
 
-The picture is `make layout-png` of run S2's layout: 36,796 um^2, a strip about 600 um long. DRC (Magic's full
-rules and KLayout's deck) and LVS (netgen) pass (run S2). The CMFB margin on the extracted amplifier (ampcm, `make
-ampcm`) is 55.0 (ss_cold) to 72.8 deg, 57.4 at tt, against 59.6 on the schematic at tt (ampcm --schematic): the wiring adds
-capacitance on cmd and cmo.
+The picture is `make layout-png` of run S2's layout, which run S4 draws unchanged: 36,796 um^2, a strip about
+600 um long. DRC (Magic's full rules and KLayout's deck) and LVS (netgen) pass. `signoff/tournel_amp.toml` lists
+the amplifier alone, and its deck includes the rail, bias and banks from `spice/`, so its row amp_cm_phase_margin
+is judged on the extracted amplifier: 55.0 (ss_cold) to 72.8 deg, 57.4 at tt, against 59.6 on the schematic at tt
+(`signoff sim signoff/tournel_amp.toml ampcm --schematic`, run S3): the wiring adds capacitance on cmd and cmo.
 
 ## 10. Crossings and what fails
 
 `make crossings` runs each block's shortest bench at the four corners between the locked ones; the results are
-in "Crossings" (`doc/crossings.md`). Every block holds its budget there but the bias: `ok` comes 0.757 us after
-EN at ff with RC high and 0.797 us at ss -40 C with RC high at 1.98 V, over the 0.7 us of ok_time, since the
-delay capacitor's high corner meets the highest supply (design failures). Open, with figures, in the open
-items: the passband edge at ss_cold and ff_hot (out of reach with the trim allowed), the amplifier's 50 dB at
-ff_hot and fs_hot, the ripple at the hot corners and ss_cold -40 C, integrator swing at ss_cold, the rail's ripple
-at the 1.62 V cold corners, and the drawn amplifier's CM margin as a `tool:` item.
+in "Crossings" (`doc/crossings.md`, 2026-12-25, the netlists of run S4). Every block holds its locked budget there:
+`ok` comes 0.31 to 0.45 us after EN (0.757 and 0.797 us before the release moved, over the 0.7 us of ok_time), and
+the DM margin by double injection reads 50.7 deg at ss with RC low, the lowest of any corner, with 8.9 to 17.9 dB of
+loop gain at the 180 deg crossings. Open, with figures, in the open items: the passband edge at ss_cold and ff_hot
+(out of reach with the trim allowed), the amplifier's 50 dB at ff_hot and fs_hot, its 60 deg margin and its loop
+gain at 180 deg (the amplifier's revision), the ripple at the hot corners and ss_cold -40 C, integrator swing at
+ss_cold, and the rail's ripple at the 1.62 V cold corners.
 
 ## 11. Model
 
@@ -243,17 +312,17 @@ the code, at the row's temperature and supply (design-review F14); fits gm, wp a
 y21 to 2 MHz), cf and av (y11), go and co (y22), and vsw, vsoft and gclip (the ramp); runs the model and the
 transistors at that code in the channel's fixture, and prints edge_err_pct. The ladder's geometry is the model's,
 not read from the channel's netlist, so a slip in the netlist shows as a disagreement (the planted fault
-resistor_digits_swapped: -7.8 % at tt, the trim search moving to code 5).
+resistor_digits_swapped: @@FAULT).
 
-Run S3 (model bench, each corner at its own supply and temperature):
+Run S4 (model bench, each corner at its own supply and temperature):
 
 | corner | code | transistors (MHz) | model (MHz) | edge_err_pct | gain into amp 3's load (dB) | wp (kHz) | wz (MHz) | go (uS) | cf (pF) | vsw (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.9928 | 0.9945 | +0.18 | 53.8 | 241 | 16.2 | -67 | 6.49 | 1.115 |
-| ss_cold | 0 | 0.8933 | 0.8942 | +0.10 | 57.3 | 257 | 16.9 | -83 | 7.23 | 1.298 |
-| ff_hot | 7 | 1.1180 | 1.1197 | +0.16 | 47.7 | 278 | 13.0 | -41 | 5.79 | 0.887 |
-| sf_cold | 3 | 0.9899 | 0.9926 | +0.28 | 57.5 | 294 | 19.8 | -85 | 6.49 | 1.111 |
-| fs_hot | 3 | 1.0564 | 1.0592 | +0.26 | 44.3 | 270 | 9.0 | -24 | 6.50 | 0.897 |
+| tt | 3 | 0.9929 | 0.9946 | +0.17 | 53.8 | 241 | 16.2 | -67 | 6.49 | 1.115 |
+| ss_cold | 0 | 0.8880 | 0.8890 | +0.11 | 57.3 | 257 | 16.9 | -83 | 7.23 | 1.298 |
+| ff_hot | 7 | 1.1273 | 1.1289 | +0.14 | 47.7 | 278 | 13.0 | -41 | 5.79 | 0.887 |
+| sf_cold | 3 | 0.9902 | 0.9928 | +0.27 | 57.5 | 294 | 19.8 | -85 | 6.49 | 1.111 |
+| fs_hot | 3 | 1.0564 | 1.0591 | +0.25 | 44.3 | 270 | 9.0 | -24 | 6.50 | 0.897 |
 
 At ff_hot the ripple's valley at 500 kHz lies within a few millidecibels of -0.5 dB on both the transistors and the
 model, so the edge found as the last -0.5 dB crossing could jump to the valley (about 0.98 MHz); the row there

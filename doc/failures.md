@@ -308,14 +308,15 @@ in ngspice on the kit's models; the run that gave each is named.
   it read 0.683 uA). Cause: each unit that is on leaves its complement inverter's standard-Vt PMOS off with
   1.98 V across it at 85 C, and ff_hot's trim search picks code 7, every unit on. Fix: high-Vt pull-ups in the
   complement inverters, and the powerdown bench at code 7 (it prints no current unless the trim pins carry
-  code 7): 0.0213 uA (`signoff sim signoff/tournel.toml powerdown --corner ff_hot`), @@PD in run S4.
+  code 7): 0.0213 uA (`signoff sim signoff/tournel.toml powerdown --corner ff_hot`), 0.040 uA in run S4 with the supply detector below.
 - **DM margin 146 to 155 deg was not the loop's.** The amp bench broke the loop by voltage injection at the
   amplifier's gates: 150.6 deg at tt with a crossing at 93 MHz. Cause: the 6 pF feedforward MIM from the input to
   the second stage's output makes the gate a Miller capacitance of 6 pF (1 - A1 A2), large and negative, so the
   gate is no high-impedance node and voltage injection alone is invalid there; it disagreed with double injection
   by about 96 deg at 100 kHz, where the loop gain is 30 dB. Fix: Tian's double injection at the gates, both
   halves in opposite phase; the closed integrator against -1/(s R C) beside it. The true figures (amp bench, run
-  S4): @@PM. Below 1 MHz T/(1+T) from double injection matches the closed integrator within 0.07 dB; above the
+  S4): 55.2 (sf_cold) to 76.3 deg, 58.8 at tt, crossing at 19 to 24 MHz; the locked dm_phase_margin (50) holds,
+  the project's amp_pm (60) misses at tt, ss_cold and sf_cold. Below 1 MHz T/(1+T) from double injection matches the closed integrator within 0.07 dB; above the
   crossing the closed integrator keeps +6.9 to +8.7 dB over the ideal up to 10 GHz, a direct path that the loop
   gain does not carry, so its 10.7 dB peak at tt is part loop peaking and part that plateau (T/(1+T) peaks at
   5.0 dB). T is not minimum phase (its phase climbs to +157 deg at 0.25 MHz with the gain flat), and the loop
@@ -333,7 +334,7 @@ in ngspice on the kit's models; the run that gave each is named.
   lists the generic resistor before the 1.41 um one, so the name the drawn network extracts under is unconfirmed.
 - **Trim steps of 5.04 % at the cap-high corner** against the specification's 5 %, with units graded at 5.000 %
   nominal. Cause: the MIM's perimeter term grows with the capacitance corner, and a drawn unit rounds up. Fix:
-  units at 4.9 % of the capacitance below them, bottom plates on the driven side: trim_step @@TS (run S4). The
+  units at 4.9 % of the capacitance below them, bottom plates on the driven side: trim_step 4.87 to 4.95 %, the largest at ss_cold in c2's 8.73 pF bank (run S4). The
   codes now span 0.866 to 1.211 of code 3 (0.864 to 1.216 at 5 %).
 - **`make sim CORNER=tt` on a fresh clone stopped at once**: "layout of tournel_amp: there is no file
   build/layout/tournel_amp.gds". Cause: the channel's configuration holds the amplifier to its layout, and `sim`
@@ -341,8 +342,33 @@ in ngspice on the kit's models; the run that gave each is named.
 - **The drawn amplifier's CMFB margin stood as a `tool:` open item.** Cause: its configuration listed the rail,
   bias and banks as cells, and signoff holds a row to the schematic while a listed cell of its bench has no
   layout. Fix: the configuration lists the amplifier alone and its deck includes the others from `spice/`:
-  amp_cm_phase_margin is judged extracted, @@AMPCM (run S4); `make ampcm` goes.
+  amp_cm_phase_margin is judged extracted, 55.0 (ss_cold) to 72.8 deg (run S4); `make ampcm` goes.
 - **A CM loop with no 0 dB crossing printed a margin.** Cause: the margin is counted as 180 + phase(ugf) -
   2 |phase(1 kHz)|, and a loop that never crosses unity (latched or reversed) left phase(ugf) at 0, so its margin
   came from the low-frequency phase alone. Fix: cmloop and ampcm print -180 deg where there is no crossing, which
   fails the row; the planted CMFB fault still fails cm_gain (2.95 dB).
+- **Wake-up under mismatch up to 1.29 us with the release at 0.65 us** (20 samples a corner, run S3's channel;
+  another seed 1.41 us at ss_cold). Cause: with no mismatch and zero input the differential output never left its
+  5 mV band, so the row read the release itself; with mismatch the shorted integrators sit at their own trip
+  points and the output moves to the filter's DC offset after the release, ringing on the complex poles. Fix:
+  `ok`'s delay capacitor from 1.25 to 0.65 pF, so the release comes 0.29 to 0.37 us after EN, once vdda and VCM
+  have settled; the row wakeup_mismatch: mean + 3 sigma 1.04 (tt), 1.20 (ss_cold) and 1.11 us (fs_hot), run S4.
+  Not reached: the aim of 1.0 us. The spread is the offsets' size (in one draw at ss_cold the output steps to
+  -25 mV against a final -9.4 mV and overshoots to +5.4 mV at 1.2 us), so an earlier release moves only the mean;
+  the offsets wait for the amplifier's common-centroid loads and output stages.
+- **`ok` high from the start of a supply ramp with EN tied to vdd**, so the capacitors were never held in reset
+  (the third review's case recovered by 1.32 us at tt). Fix: a supply-good detector holds `ok`'s delay at its start
+  while vdd is below what the rail needs. Failures on the way: a full unit cell at 2 uA tripped at vdd 1.0 V
+  against vdda of 1.24 V at tt, too low; a quarter cell trips 0.03 to 0.06 V under vdda's final value. The high-Vt
+  precharge could not hold the delay node up early in a ramp and `ok` rose at vdd of about 0.8 V; a standard-Vt
+  precharge holds it. Run S4: released at vdd 1.26 V (tt) and 1.53 V (ss_cold). Not reproduced: with the
+  supplyramp deck and no mismatch the old bias also settled before vdd reached 1.62 V (0.18 and 0.9 V/us, tt), so
+  the row supplyramp_release, not supplyramp_settle, tells the two apart.
+- **The planted resistor fault did not apply after the resistors moved to 1.41 um** (`.ci/run` on a clean clone,
+  2026-12-25: "1 out of 1 hunk FAILED", SIGNOFF FAIL through the faults check). Cause: the commit that redrew the
+  lengths kept the patch written on the 1 um lengths. Fix: the patch on the new lengths (xr12's 62.48 um written
+  as 26.48 um), and a test that every planted fault applies to the tree.
+- **The passband edge's out_of_reach entries are not read as the plan meant.** signoff reads each entry of the
+  locked row's `out_of_reach` as the path of an attempt's record and reports "there is no file attempt 1: ...";
+  the locked entries are text. Not mended here (the locked file changes only at a review of the plan): the row
+  stays an open item with its best figures.
