@@ -29,7 +29,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - rows cm_gain and cm_phase_margin (cmloop, every corner); cmstep; latch; planted fault
        ``tests/faults/cmfb_reversed_inversion.patch`` (the three transimpedance cells reversed) with
        ``fails = "spec:cm_gain"``
-     - cm_gain -16.6 dB at worst (ff_hot), margin 54.1 deg at worst (ss_cold, 56.6 at tt); cmstep settles within 221 ns (sf_cold) and ends within 6.6 mV; latch 0.70 mV at worst: met; the fault is caught (@@CMF)
+     - cm_gain -16.6 dB at worst (ff_hot), margin 54.1 deg at worst (ss_cold, 56.6 at tt); cmstep settles within 221 ns (sf_cold) and ends within 6.6 mV; latch 0.70 mV at worst: met; the fault is caught (cm_gain 5.02 dB at worst, ss_cold: faults check passed)
    * - F2
      - standard-Vt inverters carry no current at ss_cold and sf_cold
      - high
@@ -77,7 +77,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - medium
      - short benches, faults on short rows
      - ``.ci/run`` prints its wall and CPU time
-     - @@W4
+     - ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1673 s wall and 188 CPU-minutes on 8 cores, within the 30 minutes aimed at, with 20 wake-up samples at three corners added; the bias bench now runs one channel (about 300 s at tt, 870 in run S3)
    * - F10
      - the passband edge cannot hold at the RC-extreme corners
      - high
@@ -113,7 +113,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - row model_edge (model bench, every corner); planted fault ``tests/faults/resistor_digits_swapped.patch``
        (a resistor length's digits swapped in the channel's netlist, which the model's table does not share)
        with ``fails = "spec:model_edge"``
-     - model_edge met at every corner: +0.11 % (ss_cold) to +0.27 % (sf_cold), +0.17 % at tt; the fault is caught (@@FAULT)
+     - model_edge met at every corner: +0.11 % (ss_cold) to +0.27 % (sf_cold), +0.17 % at tt; the fault is caught (-27.5 to -30.9 % at every corner: faults check passed)
    * - F15
      - logic with no clock is not timed: the stock flow with no clock reports a worst slack of 1e+39 ("INF", no
        path), which a figure of slack would read as a pass
@@ -126,7 +126,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        (ctrl_sim, Icarus); planted fault ``tests/faults/thermometer_off_by_one.patch`` with
        ``fails = "spec:logic_bench"``; with the clock taken out of a copy's SDC, ctrl_flow exits 1 (design
        failures, "The logic through the stock flow")
-     - setup slack 1.208 ns (slow), hold slack 0.507 ns (fast), no routing, antenna or unrouted violation; ctrl_sim 0 failures and 0 unknown outputs; the fault is caught (@@THF)
+     - setup slack 1.208 ns (slow), hold slack 0.507 ns (fast), no routing, antenna or unrouted violation; ctrl_sim 0 failures and 0 unknown outputs; the fault is caught (196 failures: faults check passed)
    * - F16
      - the drawn amplifier left the channel on its schematic
      - high
@@ -136,7 +136,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
        ``tests/faults/mim_closer_to_stub.patch`` with ``fails = "drc"``
      - run S4 names only the bias, rail, capacitor banks and logic as "simulated from the SPICE netlist"; the
        amplifier's DRC and LVS pass; amp_cm_phase_margin 55.0 to 72.8 deg on the extraction: met; the fault is
-       caught (@@MIMF)
+       caught (drc fails: faults check passed)
    * - 2.1
      - the wake-up row passes while the filter is still held in reset
      - high
@@ -235,7 +235,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - medium
      - the bias bench's second, late-reference channel dropped (lateref has it); nodes saved only where measured
      - ``.ci/run`` prints its wall and CPU time
-     - @@W4
+     - ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1673 s wall and 188 CPU-minutes on 8 cores, within the 30 minutes aimed at, with 20 wake-up samples at three corners added; the bias bench now runs one channel (about 300 s at tt, 870 in run S3)
    * - W5
      - a C2 half's smallest unit on the 5 nm grid steps 5.0008 %
      - medium (wide mode)

@@ -182,7 +182,7 @@ revision compensates the loop; here it is measured.
 Noise split at tt (one amplifier in a lossy integrator, 10 kHz to 1 MHz, first round of this amplifier): stage-1
 loads 40.1 uVrms, stage-1 input 33.1, the 20 kohm resistors 28.7, stage-2 input 17.7, stage-2 loads 17.2, output
 stage and CMFB about 1. The loads give more than the input devices, because A_cm < 0.5 needs gm_d + gm_c > 2 gm_i;
-the fourth input cell (loads scaled alike) took the channel's noise at tt from 118.7 to 105.9 uVrms. Run S2:
+the fourth input cell (loads scaled alike) took the channel's noise at tt from 118.7 to 105.9 uVrms. Run S4:
 88.1 (sf_cold) to 132.1 uVrms (fs_hot), against the stretch row's 150.
 
 ## 6. Trim and the passband-edge budget
@@ -312,7 +312,7 @@ the code, at the row's temperature and supply (design-review F14); fits gm, wp a
 y21 to 2 MHz), cf and av (y11), go and co (y22), and vsw, vsoft and gclip (the ramp); runs the model and the
 transistors at that code in the channel's fixture, and prints edge_err_pct. The ladder's geometry is the model's,
 not read from the channel's netlist, so a slip in the netlist shows as a disagreement (the planted fault
-resistor_digits_swapped: @@FAULT).
+resistor_digits_swapped: -27.5 to -30.9 % at every corner in run S4).
 
 Run S4 (model bench, each corner at its own supply and temperature):
 
@@ -331,16 +331,16 @@ rests on the model matching the valley's depth.
 `make twotone` and `make spectrum` run the model alone at tt, its parameters fitted by the same code
 (`benches/model_records.py` through `benches/model_records.toml`, a configuration with the tt corner only):
 
-| record | command | conditions | result (run S3) |
+| record | command | conditions | result (run S4) |
 |---|---|---|---|
 | two-tone | `make twotone` | 400 and 500 kHz, 0.2 V each at the output, 0.788 Vpp | IM3 -104.5 dBc at 300 kHz, -100.0 dBc at 600 kHz; HD3 of f1 -97.0 dBc; IM2 -143.9 dBc |
 | long spectrum | `make spectrum` | 26 tones, 20 kHz to 10 MHz, seeded phases, 0.472 Vpp out | transient and AC agree within 0.016 dB at every tone; worst spur -106.9 dBc; gain -0.89 dB at 1 MHz, -18.0 at 2 MHz, -38.7 at 5 MHz, -46.0 at 10 MHz |
 
 The records are the model's, and they fail as a prediction of distortion: the model's only non-linearity is the
 output clip, exponentially small inside the swing, so its IM3 of -100 dBc says nothing of the transistors', whose
-HD3 for one tone of 0.8 Vpp is -70.0 dBc at tt and -66.5 dBc at worst (hd3 bench, run S3). The spectrum's gains
+HD3 for one tone of 0.8 Vpp is -70.0 dBc at tt and -66.5 dBc at worst (hd3 bench, run S4). The spectrum's gains
 stand as the model's response to 10 MHz; at tt the model's AC reads -45.65 dB at 10 MHz against the transistors'
--45.42 dB.
+-45.42 dB (run S3).
 
 ## 12. Logic
 

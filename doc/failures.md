@@ -300,7 +300,9 @@ in ngspice on the kit's models; the run that gave each is named.
   bias bench starts about 630 s in and runs alone for its last 500 s. Moving its `[[bench]]` entry to the top of
   `signoff/tournel.toml` changed nothing (it started at 629 s in both runs). The generated logic is not the
   cause: the bias deck at tt ran over 12 minutes with the hand-written cell and with the generated one alike.
-  Not mended.
+  Not mended then. Run S4: the bias bench runs one channel (its late reference is the lateref bench's) and saves
+  only what it measures, about 300 s at tt; `.ci/run` took 1673 s wall and 188 CPU-minutes with the wake-up's 60
+  mismatch samples added.
 
 ## Third review's repairs
 
@@ -310,7 +312,7 @@ in ngspice on the kit's models; the run that gave each is named.
   complement inverters, and the powerdown bench at code 7 (it prints no current unless the trim pins carry
   code 7): 0.0213 uA (`signoff sim signoff/tournel.toml powerdown --corner ff_hot`), 0.040 uA in run S4 with the supply detector below.
 - **DM margin 146 to 155 deg was not the loop's.** The amp bench broke the loop by voltage injection at the
-  amplifier's gates: 150.6 deg at tt with a crossing at 93 MHz. Cause: the 6 pF feedforward MIM from the input to
+  amplifier's gates: 150.6 deg at tt with a crossing at 93 MHz (run S3). Cause: the 6 pF feedforward MIM from the input to
   the second stage's output makes the gate a Miller capacitance of 6 pF (1 - A1 A2), large and negative, so the
   gate is no high-impedance node and voltage injection alone is invalid there; it disagreed with double injection
   by about 96 deg at 100 kHz, where the loop gain is 30 dB. Fix: Tian's double injection at the gates, both
@@ -346,7 +348,7 @@ in ngspice on the kit's models; the run that gave each is named.
 - **A CM loop with no 0 dB crossing printed a margin.** Cause: the margin is counted as 180 + phase(ugf) -
   2 |phase(1 kHz)|, and a loop that never crosses unity (latched or reversed) left phase(ugf) at 0, so its margin
   came from the low-frequency phase alone. Fix: cmloop and ampcm print -180 deg where there is no crossing, which
-  fails the row; the planted CMFB fault still fails cm_gain (2.95 dB).
+  fails the row; the planted CMFB fault still fails cm_gain (5.02 dB at ss_cold, run S4).
 - **Wake-up under mismatch up to 1.29 us with the release at 0.65 us** (20 samples a corner, run S3's channel;
   another seed 1.41 us at ss_cold). Cause: with no mismatch and zero input the differential output never left its
   5 mV band, so the row read the release itself; with mismatch the shorted integrators sit at their own trip
