@@ -174,7 +174,7 @@ outright; medium, a row of the project's own or a budget; low, the figures only.
      - the release about 0.35 us after EN (``ok``'s delay capacitor 0.65 pF, from 1.25): 0.29 to 0.37 us; common-centroid loads and output stages wait for the amplifier's revision
      - wakeup_mismatch (20 samples at tt, ss_cold and fs_hot, mean + 3 sigma); wakeup; lateref; ok_time;
        ``make wakeup-mc`` (40 samples at every corner, outside CI)
-     - mean + 3 sigma 1.04 (tt), 1.20 (ss_cold) and 1.11 us (fs_hot): met; the aim of 1.0 us is not reached (the offsets' size sets the spread); wakeup 0.29 to 0.37 us; lateref release 0.28 to 0.38 us after the reference; ok_time 0.29 to 0.37 us: met; @@MCR
+     - mean + 3 sigma 1.04 (tt), 1.20 (ss_cold) and 1.11 us (fs_hot): met; the aim of 1.0 us is not reached (the offsets' size sets the spread); wakeup 0.29 to 0.37 us; lateref release 0.28 to 0.38 us after the reference; ok_time 0.29 to 0.37 us: met; ``make wakeup-mc`` (2026-12-25, 40 samples a corner): mean + 3 sigma 1.02 (ff_hot) to 1.32 us (ss_cold)
    * - R4
      - the drawn amplifier's CMFB row stood as a ``tool:`` open item because its configuration listed the rail,
        bias and banks as cells with no layout

@@ -247,7 +247,19 @@ the offsets' size. In a sample of another draw at ss_cold the output steps to ab
 against a final -9.4 mV and overshoots to +5.4 mV at 1.2 us (`signoff sim signoff/tournel.toml wakeup --corner
 ss_cold --samples 20`, 2026-12-24, before the resistors' new width changed the draws; mean + 3 sigma 1.40 us
 there). The offsets come mostly from the stage-1 and stage-2 loads and the output stages, which go into common
-centroid when the amplifier is revised (design-review R3). @@MC
+centroid when the amplifier is revised (design-review R3).
+
+`make wakeup-mc JOBS=8` on run S4's clean clone (2026-12-25, 40 fixed-seed samples at every corner, outside CI):
+
+| corner | samples | mean (us) | sigma (us) | mean + 3 sigma (us) | least (us) | greatest (us) |
+|---|---|---|---|---|---|---|
+| tt | 40 | 0.684 | 0.147 | 1.126 | 0.353 | 1.014 |
+| ss_cold | 40 | 0.755 | 0.190 | 1.324 | 0.366 | 1.180 |
+| ff_hot | 40 | 0.622 | 0.131 | 1.016 | 0.336 | 0.891 |
+| sf_cold | 40 | 0.672 | 0.156 | 1.140 | 0.352 | 1.020 |
+| fs_hot | 40 | 0.659 | 0.178 | 1.192 | 0.285 | 1.011 |
+
+Every corner holds 1.5 us at mean + 3 sigma of 40 samples; none reaches the 1.0 us aimed at.
 
 Supply ramp. `ok` also waits for a supply-good detector: a quarter unit cell on vdd fed 2 uA by a copy of the
 reference, whose current falls under a 1 uA threshold while vdd is below what the rail needs, so in a ramp it
