@@ -47,7 +47,8 @@ extract: layout
 	$(SIGNOFF) extract signoff/tournel_amp.toml tournel_amp
 
 # the wakeup bench over 40 mismatch samples at every corner; outside CI. figures in build/wakeup_mc/wakeup_mc.md;
-# a sample with no figure fails the target
+# a sample with no figure fails the target. signoff sim's own status is ignored: a row missed at one sample
+# must not stop the summary, which fails on any sample that printed nothing
 wakeup-mc: layout
 	rm -rf build/wakeup_mc && mkdir -p build/wakeup_mc
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner $(ALL_CORNERS) --samples 40 -j $(JOBS) --out build/wakeup_mc/sim > build/wakeup_mc/sim.log 2>&1

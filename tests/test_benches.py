@@ -85,6 +85,7 @@ def test_amp_loop_figures(name, tmp_path):
     assert got.get("loop_ugf_mhz", 0) == pytest.approx(expected.get("loop_ugf_mhz", 0), rel=2e-3)
     assert got.get("gain_at_180_db", 0) == pytest.approx(expected.get("gain_at_180_db", 0), abs=0.1)
 
+
 def test_poly_resistors_at_a_width_the_kit_draws():
     """res_high_po has generators and models at five widths only; any other is the generic model extrapolated."""
     kit = {0.35, 0.69, 1.41, 2.85, 5.73}

@@ -14,7 +14,6 @@ CASE = ROOT / "tests" / "cases" / "ctrl_small.v"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / writer.KIT
 
 
-
 @pytest.fixture(autouse=True)
 def kit_present():
     assert KIT.is_file(), f"the kit's standard-cell SPICE is not under PDK_ROOT ({KIT})"
