@@ -114,6 +114,12 @@ let tre = real(t)
 let tim = imag(t)
 let f = real(frequency)
 let np = length(f)
+* turns of 1 + t about the origin from the sweep's bottom to its top, in half turns: the counter-clockwise
+* encirclements of -1 by t over the nyquist contour, which equal t's right-half-plane poles when the closed
+* loop is stable
+let turn = cph(1 + t)
+let encirclements = (turn[np-1] - turn[0])/pi
+print encirclements
 * the last 0 db crossing of t, falling
 let ku = 0
 let k = 1

@@ -37,31 +37,35 @@ LOOPS = {
     "conditionally_stable": (1e5, [3e5, 3e5], [1e4, 1e4, 1e4, 5e7, 5e7]),
     "five_poles_unstable": (1e4, [], [1e4] * 5),
     "never_above_0_db": (0.5, [], [1e4]),
+    "two_right_half_plane_poles": (30, [3e5, 3e5], [-3e5, -3e5, 3e7, 3e7]),
 }
 
 
 def loop_expression(gain, zeros, poles):
-    factor = "(1+s/(2*pi*{:g}))"
-    num = "*".join([f"{gain:g}"] + [factor.format(z) for z in zeros])
-    return f"{num}/({'*'.join(factor.format(p) for p in poles)})"
+    def factor(x):
+        return f"(1{'+' if x > 0 else '-'}s/(2*pi*{abs(x):g}))"
+    num = "*".join([f"{gain:g}"] + [factor(z) for z in zeros])
+    return f"{num}/({'*'.join(factor(p) for p in poles)})"
 
 
 def loop_exact(gain, zeros, poles):
     """The figures of a loop gain on a dense grid: the margin at its last 0 dB crossing, the loop gain at its
-    180 deg crossings (the largest below that crossing, else the first above it)."""
+    180 deg crossings (the largest below that crossing, else the first above it), and the half turns of 1 + t."""
     f = np.logspace(3, 10, 1_400_001)
     s = 2j * np.pi * f
     t = gain * np.prod([1 + s / (2 * np.pi * z) for z in zeros], axis=0) / np.prod(
         [1 + s / (2 * np.pi * p) for p in poles], axis=0)
     tdb = 20 * np.log10(abs(t))
+    turn = np.unwrap(np.angle(1 + t))
+    figures = {"encirclements": (turn[-1] - turn[0]) / np.pi}
     falls = np.flatnonzero((tdb[:-1] >= 0) & (tdb[1:] < 0))
     if not len(falls):
-        return {}
+        return figures
     k = falls[-1]
     crossings = np.flatnonzero((t.imag[:-1] * t.imag[1:] < 0) & (t.real[:-1] < 0))
     below = [tdb[i] for i in crossings if i < k]
     above = [tdb[i] for i in crossings if i >= k]
-    figures = {"pm_deg": 180 - abs(np.angle(t[k], deg=True)), "loop_ugf_mhz": f[k] / 1e6}
+    figures.update(pm_deg=180 - abs(np.angle(t[k], deg=True)), loop_ugf_mhz=f[k] / 1e6)
     if below or above:
         figures["gain_at_180_db"] = max(below) if below else above[0]
     return figures
@@ -70,7 +74,7 @@ def loop_exact(gain, zeros, poles):
 @pytest.mark.parametrize("name", LOOPS)
 def test_amp_loop_figures(name, tmp_path):
     """The amp bench's own control lines, from t to its printed figures, read a known loop as a dense grid does;
-    a loop that never reaches 0 dB prints nothing."""
+    a loop that never reaches 0 dB prints its turns alone."""
     assert shutil.which("ngspice"), "ngspice is not installed; the README lists it as needed"
     deck = (ROOT / "benches/amp.sp").read_text()
     block = deck[deck.index("let tdb = db(t)"):deck.index("* the closed integrator")]
@@ -84,6 +88,7 @@ def test_amp_loop_figures(name, tmp_path):
     assert got.get("pm_deg", 0) == pytest.approx(expected.get("pm_deg", 0), abs=0.1)
     assert got.get("loop_ugf_mhz", 0) == pytest.approx(expected.get("loop_ugf_mhz", 0), rel=2e-3)
     assert got.get("gain_at_180_db", 0) == pytest.approx(expected.get("gain_at_180_db", 0), abs=0.1)
+    assert got["encirclements"] == pytest.approx(expected["encirclements"], abs=0.02)
 
 
 def test_poly_resistors_at_a_width_the_kit_draws():
