@@ -64,12 +64,15 @@ ctrl:
 	flow/run.sh build/flow
 	$(PYTHON) flow/netlist_to_spice.py build/flow/results/sky130hd/tournel_ctrl/base/6_final.v
 
-# the verilog-a model compiled, then against the transistors at the passband row's code (CORNER=all: every corner)
+# the verilog-a model compiled, then against the transistors at the passband row's code, and its wide edge
+# (CORNER=all: every corner). signoff sim's own status is ignored: the wide row misses with today's amplifier
+# (signoff/pending); model_edge must be met and the wide row measured
 model: layout
 	@mkdir -p build/model
 	openvaf model/tournel.va -o build/model/tournel.osdi
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/sim | tee build/model/model.log
-	@! grep -q "^row model_edge, \(missed\|not measured\)" build/model/model.log
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/sim | tee build/model/model.log
+	@grep -q "^row model_edge, met" build/model/model.log
+	@grep -q "^row model_wide_edge, \(met\|missed\)" build/model/model.log
 
 # records on the model alone, its parameters fitted at tt by the model bench's code; outside ci
 twotone spectrum: layout

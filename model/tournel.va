@@ -54,6 +54,7 @@ module tournel_va(inp, inn, outp, outn, vcm);
     parameter real c1 = g1/(`M_TWO_PI*f0*r) from (0:inf);
     parameter real c2 = g2/(`M_TWO_PI*f0*r) from (0:inf);
     parameter real c3 = g1/(`M_TWO_PI*f0*r) from (0:inf);
+    parameter real bw = 1 from (0:1];              // share of each bank that integrates: 1 narrow, the kept half's wide
 
     // the amplifier (benches/model.py fits each from the transistors' amplifier at the corner)
     parameter real av = 32 from (0:inf);           // inner stages' dc gain
@@ -69,11 +70,11 @@ module tournel_va(inp, inn, outp, outn, vcm);
     parameter real gcm = 10e-3 from (0:inf);       // cmfb: output common mode to vcm, S
 
     analog begin
-        // integrator 1: c1 d(y1 - s1)/dt + (vin - s1)/rin + (y1 - s1)/r11 + (y2 - s1)/r12 = i(amplifier input)
+        // integrator 1: bw c1 d(y1 - s1)/dt + (vin - s1)/rin + (y1 - s1)/r11 + (y2 - s1)/r12 = i(amplifier input)
         I(inp, s1p) <+ V(inp, s1p)/rin;
         I(inn, s1n) <+ V(inn, s1n)/rin;
-        I(y1p, s1p) <+ V(y1p, s1p)/r11 + c1*ddt(V(y1p, s1p));
-        I(y1n, s1n) <+ V(y1n, s1n)/r11 + c1*ddt(V(y1n, s1n));
+        I(y1p, s1p) <+ V(y1p, s1p)/r11 + bw*c1*ddt(V(y1p, s1p));
+        I(y1n, s1n) <+ V(y1n, s1n)/r11 + bw*c1*ddt(V(y1n, s1n));
         I(y2p, s1p) <+ V(y2p, s1p)/r12;
         I(y2n, s1n) <+ V(y2n, s1n)/r12;
         `AMPLIFIER(s1p, s1n, x1, y1p, y1n)
@@ -83,15 +84,15 @@ module tournel_va(inp, inn, outp, outn, vcm);
         I(y1p, s2n) <+ V(y1p, s2n)/r21;
         I(outn, s2p) <+ V(outn, s2p)/r23;
         I(outp, s2n) <+ V(outp, s2n)/r23;
-        I(y2p, s2p) <+ c2*ddt(V(y2p, s2p));
-        I(y2n, s2n) <+ c2*ddt(V(y2n, s2n));
+        I(y2p, s2p) <+ bw*c2*ddt(V(y2p, s2p));
+        I(y2n, s2n) <+ bw*c2*ddt(V(y2n, s2n));
         `AMPLIFIER(s2p, s2n, x2, y2p, y2n)
 
         // integrator 3: the output
         I(y2p, s3p) <+ V(y2p, s3p)/r32;
         I(y2n, s3n) <+ V(y2n, s3n)/r32;
-        I(outp, s3p) <+ V(outp, s3p)/r33 + c3*ddt(V(outp, s3p));
-        I(outn, s3n) <+ V(outn, s3n)/r33 + c3*ddt(V(outn, s3n));
+        I(outp, s3p) <+ V(outp, s3p)/r33 + bw*c3*ddt(V(outp, s3p));
+        I(outn, s3n) <+ V(outn, s3n)/r33 + bw*c3*ddt(V(outn, s3n));
         `AMPLIFIER(s3p, s3n, x3, outp, outn)
     end
 endmodule

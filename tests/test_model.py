@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tournel import model
+from tournel import model, trim
 from tournel.model import ModelFitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -165,3 +166,71 @@ def test_tone_amplitudes_of_a_coherent_record():
     assert abs(amps[2]) < 1e-7
     with pytest.raises(ModelFitError):
         model.tone_amplitudes(t, y, [450e3], 10e-6, 4096)  # not whole cycles
+
+
+def test_small_signal_fit_recovers_the_two_port_and_fits_no_clip():
+    y11, y21, y22 = two_port(AMP)
+    amp = model.fit_small_signal(F, y11, y21, y22, 4e6)
+    for name in ("av", "fp", "fz", "gm", "go", "co", "cf"):
+        assert getattr(amp, name) == pytest.approx(getattr(AMP, name), rel=1e-6), name
+    assert amp.gclip == 0 and amp.vsw is None and amp.vsoft is None
+
+
+# the eight edges of the model's wide search at tt, 27 C and 1.8 V (model bench, bw high)
+WIDE_TT = {0: 2.4364, 1: 2.3009, 2: 2.1757, 3: 2.0599, 4: 1.9522, 5: 1.8513, 6: 1.7576, 7: 1.6691}
+
+
+def test_wide_code_is_chosen_for_2_mhz_as_the_narrow_one_for_1():
+    assert model.WIDE_EDGE_MHZ == 2.0
+    assert model.choose_wide_code(WIDE_TT) == 4  # 1.9522 is 0.048 off, 2.0599 is 0.060 off
+    assert model.choose_wide_code(WIDE_TT) == trim.choose_code({c: e / 2 for c, e in WIDE_TT.items()})
+    assert model.choose_wide_code({c: e * 0.9 for c, e in WIDE_TT.items()}) == 2  # 1.958 against 2.071
+    assert model.choose_wide_code({c: e + 1 for c, e in WIDE_TT.items()}) == 7  # out of range: the nearest
+    with pytest.raises(trim.TrimError):
+        model.choose_wide_code({c: e for c, e in WIDE_TT.items() if c != 5})
+
+
+def test_every_integrating_capacitance_of_the_model_takes_bw():
+    text = (ROOT / "model/tournel.va").read_text()
+    assert re.search(r"parameter real bw = 1 from \(0:1\];", text)
+    terms = re.findall(r"([\w*]*)\bc([123])\*ddt\(", text)
+    assert sorted(c for _, c in terms) == ["1", "1", "2", "2", "3", "3"]
+    assert all(prefix == "bw*" for prefix, _ in terms), terms
+
+
+def test_card_holds_whole_banks_and_the_kept_fraction():
+    values = model.ladder_resistors() | model.ladder_capacitors()
+    assert model.KEPT_FRACTION == 0.5
+    wide = model.card(AMP, values, model.KEPT_FRACTION)
+    assert wide["bw"] == 0.5
+    assert {k: wide[k] for k in values} == values  # the model scales them, as the banks do
+    assert {k: wide[k] for k in AMP._fields} == AMP._asdict()
+    assert model.card(AMP, values)["bw"] == 1.0
+    small = model.card(AMP._replace(vsw=None, vsoft=None, gclip=0.0), values, 0.5)
+    assert small["gclip"] == 0 and "vsw" not in small and "vsoft" not in small
+    for bw in (0, 1.5, -0.5):
+        with pytest.raises(ModelFitError):
+            model.card(AMP, values, bw)
+    with pytest.raises(ModelFitError):
+        model.card(AMP, {k: v for k, v in values.items() if k != "c2"}, 0.5)
+    with pytest.raises(ModelFitError):
+        model.card(AMP._replace(vsw=None), values, 0.5)  # a clip that acts needs its swing
+    with pytest.raises(ModelFitError):
+        model.card(AMP, values | {"c1": 0.0}, 0.5)
+
+
+def test_blocks_deck_holds_a_bank_at_each_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    header = ".temp 27\n.param vdd=1.8\n"
+    deck = bench.blocks_deck(header, -40, 1.62, [0, 4, 4, 7], clip=False, name="blocks27")
+    assert ".temp -40" in deck and ".param vdd=1.62" in deck
+    for code in (0, 4, 7):
+        levels = re.findall(rf"(?m)^vth{code}_(\d) \S+ 0 (\S+)$", deck)
+        assert [float(v) for _, v in sorted(levels)] == [1.62] * code + [0.0] * (7 - code)
+        assert len(re.findall(rf"(?m)^xc[12]_code{code} .* tournel_capbank ", deck)) == 2
+    assert deck.count("tournel_capbank") == 6
+    assert "tran" not in deck and "blocks27_ramp" not in deck and "blocks27_ac.raw" in deck
+    assert "blocks_ramp.raw" in bench.blocks_deck(header, 27, 1.8, [3])

@@ -22,6 +22,8 @@ from typing import Dict, NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import trim
+
 __all__ = [
     "ModelFitError",
     "LADDER",
@@ -31,7 +33,12 @@ __all__ = [
     "ladder_resistors",
     "ladder_capacitors",
     "resistor_length_um",
+    "WIDE_EDGE_MHZ",
+    "KEPT_FRACTION",
+    "choose_wide_code",
     "Amplifier",
+    "fit_small_signal",
+    "card",
     "fit_transconductance",
     "fit_miller",
     "fit_output",
@@ -85,6 +92,17 @@ def resistor_length_um(ohms: float) -> float:
     if not length > 0:
         raise ModelFitError(f"{ohms:g} ohm is less than the heads' {RES_HEAD_OHMS:g} ohm")
     return length
+
+
+# the wide mode (pin bw): each bank's kept half alone integrates, its own code chosen for this edge
+WIDE_EDGE_MHZ = 2.0
+# the banks are not split yet: equal halves until the revised amplifier's model sets the kept fraction
+KEPT_FRACTION = 0.5
+
+
+def choose_wide_code(edges_mhz) -> int:
+    """The wide mode's code from its edge (MHz) at every code, as the narrow code is chosen for 1 MHz."""
+    return trim.choose_code(edges_mhz, target=WIDE_EDGE_MHZ)
 
 
 class Amplifier(NamedTuple):
@@ -158,6 +176,38 @@ def fit_output(freq, y22, fmax: float):
     if co < 0:
         raise ModelFitError(f"y22 has a negative output capacitance ({co:g} F)")
     return go, co
+
+
+def fit_small_signal(freq, y11, y21, y22, fmax: float) -> Amplifier:
+    """The amplifier's two-port up to fmax with no clip fitted: gclip 0, vsw and vsoft None (left off the card)."""
+    gm0, fp, fz = fit_transconductance(freq, y21, fmax)
+    cf, av = fit_miller(freq, y11, fp, fz, fmax)
+    go, co = fit_output(freq, y22, fmax)
+    return Amplifier(av=av, fp=fp, fz=fz, gm=gm0 / av, go=go, co=co, cf=cf, vsw=None, vsoft=None, gclip=0.0)
+
+
+def card(amp: Amplifier, values: Dict[str, float], bw: float = 1.0) -> Dict[str, float]:
+    """The parameters of model/tournel.va's .model card: the ladder's R and C (each bank whole, at its code), the
+    share bw of each bank that integrates, and the amplifier's; an amplifier with no clip leaves vsw and vsoft off
+    the card, where gclip 0 makes them act on nothing."""
+    if not (isinstance(bw, (int, float)) and 0 < bw <= 1):
+        raise ModelFitError(f"bw is the share of a bank that integrates, in (0, 1]: {bw!r}")
+    wanted = [*ladder_resistors(), *ladder_capacitors()]
+    missing = [name for name in wanted if name not in values]
+    if missing or set(values) - set(wanted):
+        raise ModelFitError(f"the ladder's values must be exactly {wanted}: missing {missing}, "
+                            f"unknown {sorted(set(values) - set(wanted))}")
+    for name, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ModelFitError(f"{name} = {value!r} is not a positive value")
+    parameters = {name: float(values[name]) for name in wanted} | {"bw": float(bw)}
+    for name, value in amp._asdict().items():
+        if value is None:
+            if amp.gclip != 0 or name not in ("vsw", "vsoft"):
+                raise ModelFitError(f"the amplifier's {name} was not fitted")
+            continue
+        parameters[name] = float(value)
+    return parameters
 
 
 def softplus(x):

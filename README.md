@@ -115,7 +115,8 @@ Other targets:
 - `make crossings` runs each block's shortest bench at the four corners between the locked ones and writes
   `doc/crossings.md` (outside CI).
 - `make model` compiles `model/tournel.va` with OpenVAF and runs the model bench, the model against the
-  transistors at the passband row's code (`CORNER=all` for every corner).
+  transistors at the passband row's code, and the model's wide edge at its own code (`CORNER=all` for every
+  corner).
 - `make twotone`, `make spectrum` (both: `make records`) run the model's two-tone and long-spectrum records at tt
   into `build/model/`.
 - `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` (it runs

@@ -321,7 +321,7 @@ chooses the code as the passband row does (benches/passband.py); simulates the a
 bias for y11, y21 and y22 with inputs and outputs held at VCM, and a 400 us input ramp into amplifier 3's load
 for the clip; simulates the kit's res_high_po at every length of the ladder's own table and the capacitor bank at
 the code, at the row's temperature and supply (design-review F14); fits gm, wp and wz (Levy's linearisation of
-y21 to 2 MHz), cf and av (y11), go and co (y22), and vsw, vsoft and gclip (the ramp); runs the model and the
+y21 to 4 MHz, the wide mode's band), cf and av (y11), go and co (y22), and vsw, vsoft and gclip (the ramp); runs the model and the
 transistors at that code in the channel's fixture, and prints edge_err_pct. The ladder's geometry is the model's,
 not read from the channel's netlist, so a slip in the netlist shows as a disagreement (the planted fault
 resistor_digits_swapped: -27.5 to -30.9 % at every corner in run S4).
@@ -339,6 +339,23 @@ Run S4 (model bench, each corner at its own supply and temperature):
 At ff_hot the ripple's valley at 500 kHz lies within a few millidecibels of -0.5 dB on both the transistors and the
 model, so the edge found as the last -0.5 dB crossing could jump to the valley (about 0.98 MHz); the row there
 rests on the model matching the valley's depth.
+
+With `bw` high (the row model_wide_edge, at -40 and 85 C) the same command runs the model alone in the wide mode,
+each integrating capacitance times the model's `bw`, the kept fraction: 0.5 until the banks are split. It fits the
+amplifier and reads the kit's R and every code's bank at the corner's process, 27 C and 1.8 V, chooses the wide code
+for 2.00 MHz with the narrow code's chooser, then fits again at the row's temperature and supply and prints
+wide_edge_mhz and wide_ripple_db at that code, held. The edge is an AC figure, so no clip is fitted there (the
+card's gclip is 0: at tt -40 C the fitted clip moves the wide edge by 0.012 %), and no transistor channel runs.
+With today's amplifier (fit to 4 MHz; `signoff sim ... model` on this branch):
+
+| corner | wide code | edge at 27 C (MHz) | -40 C (MHz) | 85 C (MHz) | ripple -40 / 85 C (dB) |
+|---|---|---|---|---|---|
+| tt | 4 | 1.952 | 1.824 (-8.8 %) | 2.036 (+1.8 %) | 0.68 / 0.63 |
+| sf_cold | 3 | 1.984 | 1.848 (-7.6 %) | 2.045 (+2.2 %) | 0.69 / 0.63 |
+| fs_hot | 5 | 1.993 | 1.831 (-8.4 %) | 2.172 (+8.6 %) | 0.66 / 1.61 |
+
+The revision's target is 5 % (design-review W2 put today's amplifier at -8.7 to +8.7 %). With the fit to 4 MHz
+the narrow edge_err_pct reads +0.17, +0.27 and +0.25 % at tt, sf_cold and fs_hot, as with 2 MHz.
 
 `make twotone` and `make spectrum` run the model alone at tt, its parameters fitted by the same code
 (`benches/model_records.py` through `benches/model_records.toml`, a configuration with the tt corner only):
