@@ -63,7 +63,8 @@ proc width_of {d} {
     set n [llength [terms $d]]
     set need [expr {$n * $::lay(pitch)}]
     set wd [expr {max($ring + 1.4, $need)}]
-    return [expr {ceil($wd / $::lay(pitch)) * $::lay(pitch)}]
+    # less a trifle: 3 x 1.6 is 4.800000000000001, which would round up to a fourth pitch
+    return [expr {ceil($wd / $::lay(pitch) - 1e-6) * $::lay(pitch)}]
 }
 
 proc row_of {d} {
