@@ -10,16 +10,15 @@ sys.path.insert(0, str(ROOT / "layout"))
 import gen_amp  # noqa: E402
 
 TODAY = (ROOT / "spice/tournel_amp.spice").read_text()
-# a second kind of cell in one stem (an l = 2 cross cell), an odd count of output cells and three stage-2 cells
+# a second kind of cell in one stem (an l = 2 cross cell), an odd count of output cells and four stage-2 cells
 REVISED = TODAY.replace(
     "xx3a0 outp outn vdda vss tournel_amp_unit",
     "xx3a0 outp outn vdda vss tournel_amp_unit\nxx3a1 outp outn vdda vss tournel_amp_l2\n"
-    "xi3a12 v2a outn vdda vss tournel_amp_unit\nxi2a1 v1a v2a vdda vss tournel_amp_unit\n"
-    "xi2a2 v1a v2a vdda vss tournel_amp_unit").replace(
+    "xi3a18 v2a outn vdda vss tournel_amp_unit\nxi2a3 v1a v2a vdda vss tournel_amp_l1\n").replace(
     "xx3b0 outn outp vdda vss tournel_amp_unit",
     "xx3b0 outn outp vdda vss tournel_amp_unit\nxx3b1 outn outp vdda vss tournel_amp_l2\n"
-    "xi3b12 v2b outp vdda vss tournel_amp_unit\nxi2b1 v1b v2b vdda vss tournel_amp_unit\n"
-    "xi2b2 v1b v2b vdda vss tournel_amp_unit")
+    "xi3b18 v2b outp vdda vss tournel_amp_unit\nxi2b3 v1b v2b vdda vss tournel_amp_l1\n")
+assert REVISED.count("xi3a18") == 1 and REVISED.count("xi3b18") == 1
 
 
 def sided(netlist):
