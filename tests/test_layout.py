@@ -22,7 +22,7 @@ assert REVISED.count("xi3a18") == 1 and REVISED.count("xi3b18") == 1
 
 
 def sided(netlist):
-    """Each row's two-sided devices as {(stem, type, w, l): {"a": [x, ...], "b": [...]}} with x their slot centres
+    """Each row's two-sided devices as {(stem, type, w, l, nf): {"a": [x, ...], "b": [...]}} with x their slot centres
     from the axis, in pitches, and each row's axis."""
     out = {}
     for row, items in gen_amp.placement(netlist).items():
@@ -31,7 +31,7 @@ def sided(netlist):
             x += gen_amp.slots(d)
             s = gen_amp.stem(d.get("cell", ""))
             if d["type"] in ("nfet", "pfet") and s[-1:] in ("a", "b") and s != "dum":
-                key = (s[:-1], d["type"], d["w"], d["l"])
+                key = (s[:-1], d["type"], d["w"], d["l"], d["nf"])
                 groups.setdefault(key, {"a": [], "b": []})[s[-1]].append(x - gen_amp.slots(d) / 2)
         xs = [c for g in groups.values() for side in "ab" for c in g[side]]
         axis = (min(xs) + max(xs)) / 2
