@@ -10,6 +10,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=
 xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends tournel_amp_l1
+.subckt tournel_amp_l1x2 in out vdda vss
+xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=3.38 ps=6.76
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=2 ad=0.145 as=0.29 pd=1.08 ps=2.16
+.ends tournel_amp_l1x2
 .subckt tournel_amp_l2 in out vdda vss
 xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,32 +26,24 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=2 ad=0.1218 as=0.243
 xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.4 l=8 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tournel_amp_l8
-.subckt tournel_amp_l2w in out vdda vss
-xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.6 l=2 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends tournel_amp_l2w
-.subckt tournel_amp_l2wx2 in out vdda vss
-xp out in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 ad=1.624 as=3.248 pd=6.18 ps=12.36
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=2 ad=0.29 as=0.58 pd=1.58 ps=3.16
-.ends tournel_amp_l2wx2
 .subckt tournel_amp inp inn outp outn cmo cmi vdda vss
-xi1a0 inp v1a vdda vss tournel_amp_l2wx2 $ input: ten l = 2 fingers of l1's w/l, four times its area against offset; common centroid with xi1b
-xi1a1 inp v1a vdda vss tournel_amp_l2wx2
-xi1a2 inp v1a vdda vss tournel_amp_l2wx2
-xi1a3 inp v1a vdda vss tournel_amp_l2wx2
-xi1a4 inp v1a vdda vss tournel_amp_l2wx2
-xd1a0 v1a v1a vdda vss tournel_amp_l2wx2 $ stage-1 loads: 11 diode and 10 cross fingers with one l2 diode (xm1a) against 10 input fingers keep the cm gain below 0.5; long, for offset
-xd1a1 v1a v1a vdda vss tournel_amp_l2wx2
-xd1a2 v1a v1a vdda vss tournel_amp_l2wx2
-xd1a3 v1a v1a vdda vss tournel_amp_l2wx2
-xd1a4 v1a v1a vdda vss tournel_amp_l2wx2
-xd1a5 v1a v1a vdda vss tournel_amp_l2w
-xm1a0 v1a v1a vdda vss tournel_amp_l2 $ latch margin: an l2w and this l2 diode over the cross cells; the weak l2 buys gain at 85 c
-xc1a0 v1b v1a vdda vss tournel_amp_l2wx2
-xc1a1 v1b v1a vdda vss tournel_amp_l2wx2
-xc1a2 v1b v1a vdda vss tournel_amp_l2wx2
-xc1a3 v1b v1a vdda vss tournel_amp_l2wx2
-xc1a4 v1b v1a vdda vss tournel_amp_l2wx2
+xi1a0 inp v1a vdda vss tournel_amp_l1x2 $ input: ten l = 1 fingers, area against offset and flicker; common centroid with xi1b
+xi1a1 inp v1a vdda vss tournel_amp_l1x2
+xi1a2 inp v1a vdda vss tournel_amp_l1x2
+xi1a3 inp v1a vdda vss tournel_amp_l1x2
+xi1a4 inp v1a vdda vss tournel_amp_l1x2
+xd1a0 v1a v1a vdda vss tournel_amp_l1x2 $ stage-1 loads: 11 diode and 10 cross l1 fingers with one l = 2 diode (xm1a) against 10 input fingers keep the cm gain below 0.5
+xd1a1 v1a v1a vdda vss tournel_amp_l1x2
+xd1a2 v1a v1a vdda vss tournel_amp_l1x2
+xd1a3 v1a v1a vdda vss tournel_amp_l1x2
+xd1a4 v1a v1a vdda vss tournel_amp_l1x2
+xd1a5 v1a v1a vdda vss tournel_amp_l1
+xm1a0 v1a v1a vdda vss tournel_amp_l2 $ latch margin: one l1 and one l2 diode over the cross cells; the l2 buys 2 db at 85 c
+xc1a0 v1b v1a vdda vss tournel_amp_l1x2
+xc1a1 v1b v1a vdda vss tournel_amp_l1x2
+xc1a2 v1b v1a vdda vss tournel_amp_l1x2
+xc1a3 v1b v1a vdda vss tournel_amp_l1x2
+xc1a4 v1b v1a vdda vss tournel_amp_l1x2
 xi2a0 v1a v2a vdda vss tournel_amp_l1 $ gain stage: two l1 cells, small so that v2 stays light against xcfa
 xi2a1 v1a v2a vdda vss tournel_amp_l1
 xd2a0 v2a v2a vdda vss tournel_amp_l2x2 $ stage-2 loads: 8 diode and 8 cross l = 2 fingers
@@ -74,23 +70,23 @@ xcfa v2a inp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf feedforward; bottom pla
 xdta0 outn cmd vdda vss tournel_amp_unit $ detectors, two cells a side in common centroid
 xdta1 outn cmd vdda vss tournel_amp_unit
 xtca0 cmi outn vdda vss tournel_amp_unit $ one cm transconductor cell a side
-xi1b0 inn v1b vdda vss tournel_amp_l2wx2
-xi1b1 inn v1b vdda vss tournel_amp_l2wx2
-xi1b2 inn v1b vdda vss tournel_amp_l2wx2
-xi1b3 inn v1b vdda vss tournel_amp_l2wx2
-xi1b4 inn v1b vdda vss tournel_amp_l2wx2
-xd1b0 v1b v1b vdda vss tournel_amp_l2wx2
-xd1b1 v1b v1b vdda vss tournel_amp_l2wx2
-xd1b2 v1b v1b vdda vss tournel_amp_l2wx2
-xd1b3 v1b v1b vdda vss tournel_amp_l2wx2
-xd1b4 v1b v1b vdda vss tournel_amp_l2wx2
-xd1b5 v1b v1b vdda vss tournel_amp_l2w
+xi1b0 inn v1b vdda vss tournel_amp_l1x2
+xi1b1 inn v1b vdda vss tournel_amp_l1x2
+xi1b2 inn v1b vdda vss tournel_amp_l1x2
+xi1b3 inn v1b vdda vss tournel_amp_l1x2
+xi1b4 inn v1b vdda vss tournel_amp_l1x2
+xd1b0 v1b v1b vdda vss tournel_amp_l1x2
+xd1b1 v1b v1b vdda vss tournel_amp_l1x2
+xd1b2 v1b v1b vdda vss tournel_amp_l1x2
+xd1b3 v1b v1b vdda vss tournel_amp_l1x2
+xd1b4 v1b v1b vdda vss tournel_amp_l1x2
+xd1b5 v1b v1b vdda vss tournel_amp_l1
 xm1b0 v1b v1b vdda vss tournel_amp_l2
-xc1b0 v1a v1b vdda vss tournel_amp_l2wx2
-xc1b1 v1a v1b vdda vss tournel_amp_l2wx2
-xc1b2 v1a v1b vdda vss tournel_amp_l2wx2
-xc1b3 v1a v1b vdda vss tournel_amp_l2wx2
-xc1b4 v1a v1b vdda vss tournel_amp_l2wx2
+xc1b0 v1a v1b vdda vss tournel_amp_l1x2
+xc1b1 v1a v1b vdda vss tournel_amp_l1x2
+xc1b2 v1a v1b vdda vss tournel_amp_l1x2
+xc1b3 v1a v1b vdda vss tournel_amp_l1x2
+xc1b4 v1a v1b vdda vss tournel_amp_l1x2
 xi2b0 v1b v2b vdda vss tournel_amp_l1
 xi2b1 v1b v2b vdda vss tournel_amp_l1
 xd2b0 v2b v2b vdda vss tournel_amp_l2x2
