@@ -30,52 +30,57 @@ Pins: `inp inn outp outn vcm iref en trim0 trim1 trim2 vdd vss`. Integrator 2's 
 
 ## Results
 
-All figures from **run S4**: `.ci/run` on a clean clone of 2026-12-25 (`make test`: `signoff run` of
+All figures from **run S7**: `make signoff` of 2026-12-25 on the revised amplifier (`signoff run` of
 `signoff/tournel.toml` and `signoff/tournel_amp.toml`), five corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C RC high;
 ff_hot 1.98 V 85 C RC low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C), the amplifier extracted from its layout
 (capacitance only), the logic from its routed netlist, the rail, bias and capacitor banks on their schematics. The
-channel's configuration ends **SIGNOFF OPEN** (every failure is on `signoff/pending`), the drawn amplifier's
-**SIGNOFF PASS**.
+channel's configuration ends **SIGNOFF OPEN** when every failure is on `signoff/pending` (run S7 read an earlier
+list: three rows it met were still on it and wakeup_mismatch_aim was not, so it printed SIGNOFF FAIL; the list is
+now brought up to that run), the drawn amplifier's **SIGNOFF PASS**.
 
 | row (specification) | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 0.994 / 0.990 | 0.874 (ss_cold 85 C), 1.127 (ff_hot 85 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
-| output CM - VCM | +/-40 mV | 0.33 | 0.69 (sf_cold) | met |
-| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -18.2 / +22.0 | -19.0 (ss_cold) / +23.0 (sf_cold) | met |
-| each integrator's CM gain, CMFB active | <= -6 dB | -18.0 | -16.6 (ff_hot) | met |
-| each integrator's CM loop phase margin | >= 50 deg | 56.6 | 54.1 (ss_cold) | met |
-| amplifier DM phase margin in its integrator (double injection) | >= 50 deg | 58.8 | 55.2 (sf_cold) | met |
-| rail loop phase margin | >= 50 deg | 72.3 | 66.4 (ff_hot) | met |
-| drawn amplifier's CMFB phase margin, extracted | >= 50 deg | 57.4 | 55.0 (ss_cold) | met |
-| wake-up from EN | <= 1.5 us | 0.359 | 0.372 (ss_cold) | met |
-| wake-up, mean + 3 sigma of 20 mismatch samples (tt, ss_cold, fs_hot) | <= 1.5 us | 1.042 | 1.202 (ss_cold) | met |
-| enabled supply current (tt only) | <= 1.5 mA | 1.085 | | met |
+| passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 1.000 / 0.964 | 0.869 (ss_cold 85 C), 1.101 (ff_hot -40 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
+| passband ripple, -40 / 85 C | <= 0.6 dB | 0.556 / 0.545 | 0.576 (fs_hot 85 C) | met |
+| output CM - VCM | +/-40 mV | 0.29 | -1.49 (fs_hot) | met |
+| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -20.3 / +25.5 | -21.6 (fs_hot) / +27.0 (sf_cold) | met |
+| each integrator's CM gain, CMFB active | <= -6 dB | -22.0 | -20.6 (ff_hot) | met |
+| each integrator's CM loop phase margin | >= 50 deg | 64.7 | 60.6 (ss_cold) | met |
+| amplifier DM phase margin in its integrator (double injection) | >= 50 deg | 92.4 | 90.8 (sf_cold) | met |
+| rail loop phase margin | >= 50 deg | 74.5 | 69.0 (ff_hot) | met |
+| drawn amplifier's CMFB phase margin, extracted | >= 50 deg | 64.1 | 61.5 (ss_cold) | met |
+| wake-up from EN | <= 1.5 us | 0.360 | 0.372 (ss_cold) | met |
+| wake-up, mean + 3 sigma of 20 mismatch samples (tt, ss_cold, fs_hot) | <= 1.5 us | 1.075 | 1.240 (ss_cold) | met |
+| enabled supply current (tt only) | <= 1.5 mA | 1.283 | | met |
 | power-down current (ff_hot only, code 7) | <= 1 uA | | 0.040 | met |
-| model passband edge against transistors | +/-3 % | +0.17 | +0.27 (sf_cold) | met |
+| rail ripple | <= 2 mV | 1.24 | 3.14 (ss_cold) | unmet at ss_cold and sf_cold |
+| integrator swing at 0.9 MHz against the output | <= 1 | 0.96 | 1.248 (ss_cold) | unmet at ss_cold |
+| model passband edge against transistors | +/-3 % | -0.06 | -0.14 (ss_cold) | met |
 | logic against its reference model; unknown outputs after EN falls | 0; 0 | 0; 0 | | met |
 | logic setup and hold slack, slow and fast flow corners, 5 % derate | >= 0 ns | | 1.208 (setup), 0.507 (hold) | met |
 | logic routing DRC, antenna and unrouted nets | 0 | 0 | | met |
-| HD3, 200 kHz, 0.8 Vpp (stretch) | <= -50 dBc | -70.0 | -66.5 (fs_hot) | met |
-| output noise 10 kHz to 1 MHz (stretch) | <= 150 uVrms | 105.9 | 132.1 (fs_hot) | met |
+| HD3, 200 kHz, 0.8 Vpp (stretch) | <= -50 dBc | -75.4 | -66.7 (fs_hot) | met |
+| output noise 10 kHz to 1 MHz (stretch) | <= 150 uVrms | 101.7 | 123.5 (fs_hot) | met |
 
-The project's own rows in the same run. Open: amplifier DC gain 53.8 dB at tt against 50 (44.3 at fs_hot, 47.7 at
-ff_hot); the amplifier's DM margin against the project's 60 deg (58.8 at tt, 55.2 at sf_cold); the DM loop gain at
-its 180 deg crossings, 8.7 to 26.3 dB against none above 0 dB (a conditionally stable loop, left for the
-amplifier's revision); passband ripple 0.56 to 0.59 dB at tt, 0.607 at ss_cold -40 C and up to 0.78 dB at fs_hot
-85 C against 0.6; integrator swing at 0.9 MHz 1.21 of the output at ss_cold; ripple on vdda 2.60 and 2.42 mV at
-the 1.62 V cold corners against 2 (1.14 at tt). Met: unity-gain bandwidth 58.3 MHz at worst; vdda within 1 %
-0.24 to 0.27 us after EN; `ok` 0.29 to 0.37 us after EN; the late reference released 0.28 to 0.38 us after it
-arrives; no CM latch (0.70 mV at worst); CM step settled within 221 ns; trim steps 4.87 to 4.95 % against 5 %;
-the ladder's resistors on the kit within 0.009 % of the model's table; with EN tied to vdd during a supply ramp
-the capacitors released at vdd 1.26 V (tt) and 1.53 V (ss_cold), the channel settled by 1.62 V; the routed logic
-on transistors gives every output right at all 32 input vectors and five corners. DRC and LVS of the drawn
-amplifier pass; the four planted faults (two in circuits, one in the layout, one in the logic) are caught. The
-model's two-tone and long-spectrum records are in the design notes, section 11: they are the model's, whose only
-non-linearity is the output clip, and they do not predict the transistors' distortion. Every row with its limit,
-worst figure, corner and tag (model, schematic or extracted), every figure at each corner, and the plots are in
-the datasheet. The reasoning, budgets and open causes are in the design notes, each design failure with its cause
-and fix in the design failures, each review finding's guard in the review table, and the crossings' figures in
-"Crossings" (all in `doc/`).
+The project's own rows in the same run, the amplifier's revision first. Met: DC gain 51.3 dB at worst (fs_hot)
+against 50; DM margin 90.8 deg at worst against 60; the DM loop crossing 38.8 (ff_hot) to 56.2 MHz, 2.04 to 2.38
+times run S4's at each corner; CM margin 60.6 deg at worst against the aim of 55; supply current 1.283 mA against
+the aim of 1.35; noise 123.5 uVrms at worst against the aim of 132.1 (run S4's). Open: the DM loop gain at its 180
+deg crossings, 10.8 to 24.3 dB (two right-half-plane poles: the loop is stable by encircling -1 twice, which the
+bench's half-turn count shows); wake-up under mismatch 1.075 to 1.240 us against the aim of 1.0; the fitted
+model's wide edge 2.156 MHz at fs_hot 85 C against 1.90 to 2.10 (met at tt and sf_cold). Met also: unity-gain
+bandwidth 81.2 MHz at worst; vdda within 1 % 0.22 to 0.25 us after EN; `ok` 0.29 to 0.37 us after EN; the late
+reference released 0.28 to 0.38 us after it arrives; no CM latch (1.54 mV at worst); CM step settled within 122
+ns; trim steps 4.87 to 4.95 % against 5 %; the ladder's resistors on the kit within 0.009 % of the model's table;
+with EN tied to vdd during a supply ramp the capacitors released at vdd 1.26 V (tt) and 1.53 V (ss_cold), the
+channel settled by 1.62 V; the routed logic on transistors gives every output right at all 32 input vectors and
+five corners. DRC and LVS of the drawn amplifier pass; the four planted faults (two in circuits, one in the
+layout, one in the logic) are caught. The model's two-tone and long-spectrum records are in the design notes,
+section 11: they are the model's, whose only non-linearity is the output clip, and they do not predict the
+transistors' distortion. Every row with its limit, worst figure, corner and tag (model, schematic or extracted),
+every figure at each corner, and the plots are in the datasheet. The reasoning, budgets and open causes are in
+the design notes, each design failure with its cause and fix in the design failures, each review finding's guard
+in the review table, and the crossings' figures in "Crossings" (all in `doc/`).
 
 ## Set up, run and test
 
@@ -108,8 +113,8 @@ Other targets:
 - `make wakeup-mc` runs the wake-up over 40 fixed-seed mismatch samples at every corner (outside CI; `JOBS=N`
   simulations at once, 2 by default) and writes each corner's mean, sigma, mean + 3 sigma, least and greatest to
   `build/wakeup_mc/wakeup_mc.md`.
-- `make layout` draws the amplifier with its CMFB in Magic from the kit's device generators (input cells and
-  detectors in common centroid) into `build/layout/tournel_amp.gds`; `make extract` runs DRC and LVS
+- `make layout` draws the amplifier with its CMFB in Magic from the kit's device generators (every pair of
+  a/b cells in common centroid about one axis) into `build/layout/tournel_amp.gds`; `make extract` runs DRC and LVS
   (`signoff run signoff/tournel_amp.toml --only drc,lvs,pex`) and writes the extracted netlist
   (`signoff extract`), which every channel bench simulates through the `layout` key in `signoff/tournel.toml`.
 - `make crossings` runs each block's shortest bench at the four corners between the locked ones and writes

@@ -1,13 +1,17 @@
 # Tournel design notes
 
 The channel as built: its blocks, the equations that size them, and the figures that show where they hold and
-where they fail. **Run S4** is `.ci/run` on a clean clone of 2026-12-25 (`make test`): `signoff run` of both
-configurations at five corners, the amplifier extracted from its layout (capacitance only), the logic from its
-routed netlist, the rail, bias and capacitor banks on their schematics; 40 mismatch samples a corner for the output
-CM and 20 at tt, ss_cold and fs_hot for the wake-up. Its per-corner values are in
-`build/signoff/tournel/spec/values.csv` after a run, and in the datasheet. Every figure here is from run S4 unless
-another run is named. Run S3 (`make signoff ampcm records` of 2026-12-24) is the channel before the third review's
-repairs, run S2 the same channel with the hand-written logic, run S1 the first cut's sign-off.
+where they fail. **Run S7** is `make signoff` of 2026-12-25 on the revised amplifier (section 5): `signoff run` of
+both configurations at five corners, the amplifier extracted from its layout (capacitance only), the logic from
+its routed netlist, the rail, bias and capacitor banks on their schematics; 40 mismatch samples a corner for the
+output CM and 20 at tt, ss_cold and fs_hot for the wake-up. Its per-corner values are in
+`build/signoff/tournel/spec/values.csv` after a run, and in the datasheet. Run S5 is the same run on the same
+amplifier an hour earlier, run S6 the same on a variant of it that was not kept (design failures, fourth
+revision). **Run S4** is `.ci/run` on a clean clone of the channel before the revision. Sections 5, 7, 8 and 9
+give run S7's figures; the figures of the other sections are run S4's unless another run is named, and those
+that depend on the amplifier (the rail's ripple, the trim codes' edges, the model's) were not read again there:
+run S7's are in the datasheet. Run S3 (`make signoff ampcm records` of 2026-12-24) is the channel before the third
+review's repairs, run S2 the same channel with the hand-written logic, run S1 the first cut's sign-off.
 
 ## 1. Structure
 
@@ -113,77 +117,84 @@ detector draws its 2 uA from vdd while enabled, which with the rest of the `ok` 
 
 ## 5. The amplifier
 
-Three inverting stages a side: an input stage of four unit cells, a gain stage of one, an output stage of twelve
-and one cross-coupled cell; the inner stages are loaded by diode-connected and cross-coupled load cells of
-longer L. A 6 pF MIM from each input to the output stage's input (bottom plate on the input) hands the signal
-to the output stage above about 8 MHz. CMFB: two detector cells a side into cmd, three transimpedance cells with
-a triode feedback pair (NMOS gate at vdda, L = 4; PMOS gate at vss, L = 1) and 0.4 pF across them, one CM
-transconductor cell a side from cmi. At most two devices stand in series between vdda and vss.
+Three inverting stages a side: an input stage of ten L = 1 fingers, a gain stage of two, an output stage of
+eighteen unit fingers with two cross-coupled cells; the inner stages are loaded by diode-connected and
+cross-coupled load cells of longer L, each with a weaker diode for latch margin. A 5 pF MIM from each input to the
+output stage's input (bottom plate on the input) hands the signal to the output stage above a few MHz. CMFB: two
+detector cells a side into cmd, five transimpedance cells with a triode feedback pair (NMOS gate at vdda, L = 4;
+PMOS gate at vss, L = 1) and 0.067 pF across them, one CM transconductor cell a side from cmi. At most two devices
+stand in series between vdda and vss. The cells with more than one finger are two-finger devices, which halve the
+devices and straps on v1 and v2 (section 9).
 
     inner stage:  A_cm = gm_i / (gm_d + gm_c + g) < 0.5,   A_dm = gm_i / (gm_d - gm_c + g),  latch if gm_c > gm_d + g
-    output:       A3 = gm3 / (G_L + g3 - gm_x3)            (one cross-coupled cell, Nauta's output-conductance term)
-    feedforward:  v2/vin = (s Cff + gm2 A1(s)) / (g2 + s (Cff + Cv2)),  handover at gm2 A1 / Cff
+    output:       A3 = gm3 / (G_L + g3 - gm_x3)            (two cross-coupled cells, Nauta's output-conductance term)
+    feedforward:  v2/vin = (s Cff + gm2 A1(s)) / (g2 + s (Cff + Cv2))
+                  above stage 1's pole, A1 = gm1 / (s C1):   v2/vin = Cff/(Cff + Cv2) - gm1 gm2 / (w^2 C1 (Cff + Cv2))
     CMFB:         G = 2 gm_det Z_T gm_tc per output,  integrator CM gain |H| = gm_cm / G
 
-Cells on vdda (operating points of single cells on an ideal servo, five corners): unit cell gm 88 to 123 uS,
-gm/gds 19 (fs_hot) to 49 (ss_cold), input capacitance 7 to 8 fF. Load cells: l1 (Wp 2.8, Wn 0.5, L = 1), 1.9 uA,
-trip -8.3 to +6.8 mV from the unit cell's; l2 (Wp 3.4, Wn 0.42, L = 4), 0.46 uA, trip -7.0 to +3.5 mV. With the
-unit's Wp/Wn of 2 they tripped 40 to 85 mV low.
+The two terms of v2/vin are in opposite phase: below w_n = sqrt(gm1 gm2 / (C1 Cff)) the slow path (stages 1 and
+2) carries the loop, above it the MIM's capacitive share Cff/(Cff + Cv2). The DM loop crosses 0 dB above w_n,
+where its gain falls only 1 to 2 dB an octave, so the crossing follows that share closely: each femtofarad on v2
+slows it, while capacitance on v1 lowers w_n and helps. This sets the structure: a light stage 2 (two input
+cells, so its loads are few), a 5 pF MIM, and v2's wiring kept short. Against the study at the fourth review: A
+(a feedforward inverter stage) and B (a Miller capacitor, with or without a lead) lose the MIM's in-band lead, on
+which the ripple rests (design-review W1); this is C, made to hold drawn. Its price is C's: with the MIM feeding an
+in-phase node the loop gain has two right-half-plane poles and the closed loop is stable by encircling -1 twice,
+so its gain at the 180 deg crossings stays above 0 dB (row amp_gain_at_180, open).
 
-Finger table (one amplifier, tt), the F13 closure: gain from the inner stages' load differences, 40 MHz at 85 C
-from the output stage, current from the cell count.
+Cells on vdda (diode-connected, tt, vdda 1.241 V; `ngspice` on the kit's tt models, 2026-12-25): unit (Wp 2, Wn 1,
+L = 0.5) 5.03 uA; l1 (2.8 / 0.5, L = 1) 1.98 uA, trip 3.8 mV below the unit's; l2 (2.9 / 0.42, L = 2) 0.95 uA,
+8.8 mV below; l8 (3.4 / 0.42, L = 8) 0.245 uA, 23 mV below, which moves v2's CM by about a millivolt through its
+small share of v2's load. On each corner's vdda l1 trips -16 (ff_hot) to +14 mV (fs_hot) from the unit.
 
-| stage | cell | cells a side | uA a side | role |
+Finger table (one amplifier, tt):
+
+| stage | cell | fingers a side | uA a side | role |
 |---|---|---|---|---|
-| input | unit | 4 | 20 | noise; common centroid |
-| stage-1 diode / cross | l1 | 13 / 11 | 45.6 | CM gain about 0.43, DM about 3 |
-| gain | unit | 1 | 5 | small gm2 for the handover |
-| stage-2 diode / cross | l2 | 13 / 12 | 11.3 | CM gain 0.45, DM about 8 |
-| output | unit | 12 | 60 | bandwidth at 85 C |
-| output cross | unit | 1 | 5 | gain |
-| detector / CM transconductor | unit | 2 / 1 | 15 | |
-| transimpedance | unit | 3 (shared) | 15 | |
-| total | | | 340 (amp bench, tt) | |
+| input | l1 | 10 (five two-finger cells) | 19.8 | area against offset and flicker; common centroid |
+| stage-1 diode / cross / margin | l1, l1, l2 | 11 / 10 / 1 | 42.5 | CM gain below 0.5, margin of one l1 and one l2 diode |
+| gain | l1 | 2 | 4.0 | small, so v2's loads are few |
+| stage-2 diode / cross / margin | l2, l2, l8 | 8 / 8 / 1 | 15.4 | gain at 85 C from the weak margin diode |
+| output | unit | 18 (nine two-finger cells) | 90.5 | bandwidth at 85 C |
+| output cross | unit, l1 | 1, 1 | 7.0 | gain |
+| detector / CM transconductor | unit | 2 / 1 | 15.1 | |
+| transimpedance | unit | 5 (shared) | 25.1 | fast against the CM loop's crossing |
+| total | | | 406 (amp bench, tt) | |
 
-| amp bench, run S4 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| amp bench, run S7 | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| adc_db | 53.8 | 57.3 | **47.7** | 57.5 | **44.3** |
-| ugb_mhz | 70.0 | 83.9 | 58.3 | 81.0 | 60.0 |
-| pm_deg (DM, double injection, in the integrator) | **58.8** | **58.1** | 67.1 | **55.2** | 76.3 |
-| loop crossing (MHz) | 20.0 | 23.5 | 19.0 | 24.3 | 19.2 |
-| gain_at_180_db (at MHz) | **10.8** (7.6) | **8.8** (9.6) | **18.3** (4.2) | **8.7** (10.5) | **26.3** (1.5) |
-| cl_peak_db, closed integrator against -1/(s R C) (at MHz) | 10.7 (13.3) | 11.1 (15.0) | 9.0 (12.6) | 11.7 (15.9) | 7.2 (11.9) |
-| idd_ua | 340.0 | 330.1 | 346.8 | 329.4 | 344.8 |
-| gm_cm_us | 236 | 269 | 199 | 268 | 187 |
-| g_cmfb_us | 12620 | 13460 | 5158 | 6251 | 3116 |
-| cm_err_mv | 0.33 | 0.32 | 0.41 | 0.72 | -0.15 |
+| adc_db | 64.3 | 69.3 | 56.1 | 69.8 | 51.3 |
+| ugb_mhz (open-loop gain's last 0 dB crossing) | 93.8 | 109.3 | 81.6 | 109.7 | 81.2 |
+| pm_deg (DM, double injection, in the integrator) | 92.4 | 91.4 | 93.8 | 90.8 | 95.9 |
+| loop crossing (MHz) | 46.4 | 56.0 | 38.8 | 56.2 | 39.4 |
+| against run S4's | 2.32 | 2.38 | 2.04 | 2.31 | 2.05 |
+| gain_at_180_db (at MHz) | **11.8** (8.9) | **11.1** (10.1) | **16.3** (6.5) | **10.8** (11.1) | **24.3** (3.3) |
+| half turns of 1 + T to 10 GHz | 1.61 | 1.56 | 1.74 | 1.55 | 1.83 |
+| cl_peak_db, closed integrator against -1/(s R C) (at MHz) | 8.6 (13.3) | 8.2 (14.1) | 7.9 (12.6) | 8.8 (15.9) | 6.0 (11.2) |
+| idd_ua | 405.9 | 388.5 | 415.4 | 391.2 | 414.1 |
+| gm_cm_us | 230 | 267 | 205 | 253 | 197 |
+| g_cmfb_us | 12810 | 13550 | 5291 | 6325 | 3224 |
+| cm_err_mv | 0.29 | 0.34 | 0.73 | 1.16 | -1.52 |
 
-Bold: a miss of a row of the project's own (amp_gain 50 dB, amp_pm 60 deg, amp_gain_at_180 0 dB); the locked
-dm_phase_margin (50 deg) holds at every corner, 55.2 deg at worst.
-
-50 dB fails at the hot corners, where the unit cell's gm/gds is 19 to 25 and each inner stage, held below a CM
-gain of 0.5 with one or two load cells of latch margin, gives 3 to 8. The loop gain flattens near 0 dB above
-60 MHz (the integrating capacitor feeds the input), so the bandwidth figure moves by several MHz with small
-changes.
+Bold: a miss of a row of the project's own (amp_gain_at_180, 0 dB). Every other row of the revision holds at
+every corner: amp_gain 51.3 dB at worst (fs_hot), amp_pm 90.8 deg at worst, the loop 2.04 to 2.38 times run S4's
+crossing (rows amp_loop_crossing, 30 MHz at tt, ff_hot and fs_hot, and amp_loop_crossing_cold, 36.4 MHz at the
+cold corners). The open-loop gain's last 0 dB crossing (ugb_mhz) is printed for the locked amp_ugb row; it says
+little of the loop.
 
 The DM loop is broken at the gates by Tian's double injection, both halves driven in opposite phase so the CM loop
-stays closed, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone is invalid at this node: the 6 pF
-feedforward MIM makes the gate a Miller capacitance of 6 pF (1 - A1 A2), large and negative, and there it read 146
-to 155 deg (run S3) where double injection reads 55 to 76 deg. T is not minimum phase: its phase climbs to +157 deg
-at 0.25 MHz while its gain is flat, and it passes 180 deg below the 0 dB crossing with 8.7 (sf_cold) to 26.3 dB (fs_hot, at 1.5 MHz) of loop gain (row
-amp_gain_at_180): the loop is conditionally stable, and a loss of that much gain (compression) could destabilise
-it. Beside it the bench closes the same integrator, drives it through its 20 kohm input resistors and divides its
-response by -1/(s R C) (cl_peak_db). Below 1 MHz T/(1+T) matches the closed integrator within 0.07 dB; above the
-crossing the closed integrator keeps +6.9 to +8.7 dB over the ideal up to 10 GHz, a direct path that T does not
-carry, so its peak is part loop peaking and part that plateau (at tt T/(1+T) peaks at 5.0 dB, the closed integrator
-at 10.7 dB near 13 MHz; `signoff sim signoff/tournel.toml amp` at each corner, 2026-12-24). The amplifier's
-revision compensates the loop; here it is measured.
+stays closed, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone is invalid at this node: the feedforward MIM
+makes the gate a Miller capacitance of Cff (1 - A1 A2), large and negative (design-review R2). T has two
+right-half-plane poles: arg(1 + T) turns through about +360 deg from DC (the bench's sweep ends at 10 GHz, 1.55 to
+1.83 half turns), so the closed loop is stable by encircling -1 twice, which needs |T| above 1 where its phase
+passes 180 deg (10.8 to 24.3 dB there); a loss of that much gain, in compression, could destabilise it. Beside it
+the bench closes the same integrator through its 20 kohm input resistors and divides its response by
+-1/(s R C) (cl_peak_db): the closed integrator peaks 6.0 to 8.8 dB over the ideal near 11 to 16 MHz, against 7.2
+to 11.7 dB with run S4's amplifier.
 
-Noise split at tt (one amplifier in a lossy integrator, 10 kHz to 1 MHz, first round of this amplifier): stage-1
-loads 40.1 uVrms, stage-1 input 33.1, the 20 kohm resistors 28.7, stage-2 input 17.7, stage-2 loads 17.2, output
-stage and CMFB about 1. The loads give more than the input devices, because A_cm < 0.5 needs gm_d + gm_c > 2 gm_i;
-the fourth input cell (loads scaled alike) took the channel's noise at tt from 118.7 to 105.9 uVrms. Run S4:
-88.1 (sf_cold) to 132.1 uVrms (fs_hot), against the stretch row's 150.
+Noise: 84.6 (sf_cold) to 123.5 uVrms (fs_hot) at the output, 10 kHz to 1 MHz (run S4: 88.1 to 132.1), against the
+stretch row's 150 and the revision's aim of 132.1. The split by device was not run on this amplifier; with run S4's
+the stage-1 loads gave the most (40.1 uVrms at tt), then the input cells (33.1) and the 20 kohm resistors (28.7).
 
 ## 6. Trim and the passband-edge budget
 
@@ -212,16 +223,18 @@ own, 0.6 dB): 0.56 to 0.59 dB at tt, a sag; up to 0.78 dB at fs_hot 85 C, a peak
 ## 7. Common-mode loops
 
 Each integrator's own loop: H(s) = (sC - gm_cm) / (G + sC(1 + R(G + gm_cm))), |H| = gm_cm / G at low frequency.
-cmloop: largest CM gain -16.6 dB (ff_hot) against -6; CMFB margin 54.1 (ss_cold) to 75.5 deg, 56.6 to 62.7 at tt.
-A loop with no unity-gain crossing prints -180 deg, a failing figure, not a margin from its low-frequency phase.
-The phase has a plateau of -115 to -125 degrees from 5 to 20 MHz (the output CM pole and the capacitors'
-doublet), and the 0.4 pF across the transimpedance cells sets where the crossover lands on it; a larger capacitor
-brings its right-half-plane zero gm_ti/(2 pi Cc) down into the loop. cmstep: settles within 221 ns (sf_cold), ends
-within 6.6 mV of VCM. Between integrators, the crossed wires close positive CM loops of gain |H1 H2| and |H2 H3|
-("Stability Analysis of Fully-Differential Active-RC Filters with CMFB Networks", sections 2 and 3): about -40 dB
-at worst (ff_hot, integrators 1 and 2) from the CM gains; the latch bench returns from a latched guess to within
-0.70 mV of VCM at every corner. Output CM: -0.15 to +0.69 mV; 40 mismatch samples within -19.0 to +23.0 mV at 3
-sigma (ss_cold and sf_cold worst; -21.4 to +24.3 in run S3, whose draws followed another netlist).
+cmloop, run S7: largest CM gain -20.6 dB (ff_hot) against -6; CMFB margin 60.6 (ss_cold, integrator 3) to 96.8
+deg, 64.7 to 73.7 at tt, crossing at 19.0 to 53.3 MHz. A loop with no unity-gain crossing prints -180 deg, a failing
+figure, not a margin from its low-frequency phase. The 0.067 pF across the transimpedance cells is not the loop's
+dominant pole: the margin falls as it grows (integrator 3 at ss_cold, on an earlier cut: 0.5 pF 37.9 deg, 0.3 pF
+42.5, 0.1 pF 52.9, 0.067 pF 55.9), its right-half-plane zero gm_ti/(2 pi Cc) coming down into the loop, and with
+none the loop rings near 600 MHz (design failures, fourth revision). Integrator 3, which drives the output load,
+has the least margin at every corner. cmstep: settles within 122 ns (sf_cold, integrator 2), ends within 7.5 mV of
+VCM. Between integrators, the crossed wires close positive CM loops of gain |H1 H2| and |H2 H3| ("Stability
+Analysis of Fully-Differential Active-RC Filters with CMFB Networks", sections 2 and 3): below -40 dB from the CM
+gains; the latch bench returns from a latched guess to within 1.54 mV of VCM at every corner. Output CM: -1.49 to
++1.09 mV; 40 mismatch samples within -21.6 to +27.0 mV at 3 sigma (fs_hot and sf_cold worst; -19.0 to +23.0 in
+run S4).
 
 ## 8. Wake-up
 
@@ -235,19 +248,22 @@ filter's DC offset, ringing on the complex poles (0.51 us): the wake-up is the o
 release therefore comes as soon as the rail, VCM and the CM have settled, about 0.35 us after EN (0.65 in run S3),
 and the row wakeup_mismatch holds mean + 3 sigma of 20 samples within 1.5 us:
 
-| wakeup, 20 mismatch samples, run S4 | tt | ss_cold | fs_hot |
+| wakeup, 20 mismatch samples | tt | ss_cold | fs_hot |
 |---|---|---|---|
-| mean (us) | 0.702 | 0.787 | 0.687 |
-| sigma (us) | 0.113 | 0.138 | 0.139 |
-| mean + 3 sigma (us) | 1.042 | 1.202 | 1.105 |
-| least / greatest (us) | 0.357 / 0.891 | 0.371 / 1.015 | 0.295 / 0.958 |
+| mean (us), run S7 | 0.567 | 0.631 | 0.509 |
+| sigma (us), run S7 | 0.169 | 0.203 | 0.169 |
+| mean + 3 sigma (us), run S7 | 1.075 | 1.240 | 1.016 |
+| least / greatest (us), run S7 | 0.350 / 0.852 | 0.359 / 0.972 | 0.285 / 0.789 |
+| mean + 3 sigma (us), run S4's amplifier | 1.042 | 1.202 | 1.105 |
 
-The aim of 1.0 us at mean + 3 sigma is not reached. An earlier release moves the mean only: the spread follows
-the offsets' size. In a sample of another draw at ss_cold the output steps to about -25 mV after the release
-against a final -9.4 mV and overshoots to +5.4 mV at 1.2 us (`signoff sim signoff/tournel.toml wakeup --corner
-ss_cold --samples 20`, 2026-12-24, before the resistors' new width changed the draws; mean + 3 sigma 1.40 us
-there). The offsets come mostly from the stage-1 and stage-2 loads and the output stages, which go into common
-centroid when the amplifier is revised (design-review R3).
+The aim of 1.0 us at mean + 3 sigma (row wakeup_mismatch_aim) is not reached, though every sample of run S7
+wakes by 0.972 us. The revised amplifier's common-centroid groups and larger input cells lowered the mean by 0.12
+to 0.18 us, since more samples now wake at the release with their step inside 5 mV; the others still ring down on
+the complex poles 0.4 to 0.6 us later, so the spread grew. Stage 1 at L = 2 with twice l1's widths, four times its
+area, met the aim (0.80 to 0.89 us, run S6), but slowed integrator 2's CM step to 500 ns at fs_hot and left the
+model's fit of the amplifier without an inverting zero, so it was not kept (design failures, fourth revision).
+
+The table below is run S4's amplifier; `make wakeup-mc` was not run on the revised one.
 
 `make wakeup-mc JOBS=8` on run S4's clean clone (2026-12-25, 40 fixed-seed samples at every corner, outside CI):
 
@@ -275,30 +291,38 @@ old bias prints 0 V there).
 `layout/rows.tcl` places kit devices (Magic's generators, top gate contacts, guard rings in li) in an NMOS row
 and a PMOS row with one routing channel between them: on each device m2 straps for gate, source and drain; m3
 stubs at columns of 1.6 um, NMOS and PMOS on alternate half-pitches so no two meet; one m4 track a net, spanning
-only its own devices. MIM plates stand in the PMOS row, at most 30 um a side (a larger capacitor is k x k
-plates). `layout/gen_amp.py` writes the device table: side a on the left, side b mirrored on the right, the input
-cells and the detectors in common centroid (ABBA) at the centre with a dummy at each end of both rows, the
-CMFB's shared devices and its capacitor between the two halves of the centroid group, each side's feedforward
-plates at its own end.
+only its own devices. MIM plates stand in the PMOS row, at most 30 um a side (the 5 pF MIM is 2 x 2 plates of 25
+um). `layout/gen_amp.py` writes the device table from the netlist. Both rows share one axis, with the CMFB's
+shared devices and its capacitor on it; every other cell is one of a pair (xNa, xNb) and stands in common
+centroid about the axis: a group of one stem and one kind (type, w, l and fingers) has its cells in mirrored slot
+pairs, both cells of a pair of one side, the sides alternating from the axis out. The detectors stand nearest the
+axis, then the one unpaired cell a side of each group of an odd count, then the other groups in the netlist's
+order (stage 1 first, so its nets stay short). A dummy of the outermost cell's size ends each row; each side's
+feedforward plates stand beyond it.
 
 ![layout](tournel_amp_layout.png)
 
-The picture is `make layout-png` of run S2's layout, which run S4 draws unchanged: 36,796 um^2, a strip about
-600 um long. DRC (Magic's full rules and KLayout's deck) and LVS (netgen) pass. `signoff/tournel_amp.toml` lists
-the amplifier alone, and its deck includes the rail, bias and banks from `spice/`, so its row amp_cm_phase_margin
-is judged on the extracted amplifier: 55.0 (ss_cold) to 72.8 deg, 57.4 at tt, against 59.6 on the schematic at tt
-(`signoff sim signoff/tournel_amp.toml ampcm --schematic`, run S3): the wiring adds capacitance on cmd and cmo.
+The picture is `make layout-png` of the layout of run S7: 36,678 um^2, a strip about 800 um long. DRC (Magic's
+full rules and KLayout's deck) and LVS (netgen) pass. Its wiring (extraction, capacitance only, summed over each
+net): v2 about 600 fF a side, 230 of it to the input (in parallel with the MIM); v1 278 fF, 59 fF of it to the
+other side's v1; the inputs about 400 fF; the outputs 234 to 250 fF; cmd 66 fF, cmo 28 fF. The wiring on v2 is
+what the DM loop feels (section 5): in an earlier cut with one-finger cells, a stage 2 of three cells and a 4 pF
+MIM it was 865 fF, and that loop crossed at 22.7 MHz at tt drawn against 41.2 on its schematic (design failures,
+fourth revision). `signoff/tournel_amp.toml` lists the amplifier
+alone, and its deck includes the rail, bias and banks from `spice/`, so its row amp_cm_phase_margin is judged on
+the extracted amplifier.
 
 ## 10. Crossings and what fails
 
 `make crossings` runs each block's shortest bench at the four corners between the locked ones; the results are
-in "Crossings" (`doc/crossings.md`, 2026-12-25, the netlists of run S4). Every block holds its locked budget there:
-`ok` comes 0.31 to 0.45 us after EN (0.757 and 0.797 us before the release moved, over the 0.7 us of ok_time), and
-the DM margin by double injection reads 50.7 deg at ss with RC low, the lowest of any corner, with 8.9 to 17.9 dB of
-loop gain at the 180 deg crossings. Open, with figures, in the open items: the passband edge at ss_cold and ff_hot
-(out of reach with the trim allowed), the amplifier's 50 dB at ff_hot and fs_hot, its 60 deg margin and its loop
-gain at 180 deg (the amplifier's revision), the ripple at the hot corners and ss_cold -40 C, integrator swing at
-ss_cold, and the rail's ripple at the 1.62 V cold corners.
+in "Crossings" (`doc/crossings.md`, 2026-12-25, the netlists of run S4, so run S4's amplifier: it was not run on
+the revised one). Every block held its locked budget there: `ok` came 0.31 to 0.45 us after EN, and the DM margin
+by double injection read 50.7 deg at ss with RC low, with 8.9 to 17.9 dB of loop gain at the 180 deg crossings.
+What fails today, with figures and causes, is the open items list (`signoff/pending`, printed by CI and in the
+datasheet): the passband edge at ss_cold and ff_hot (out of reach with the trim allowed), integrator swing at
+ss_cold, the rail's ripple at the 1.62 V cold corners, the amplifier's loop gain at 180 deg (two right-half-plane
+poles), the wake-up's aim of 1.0 us under mismatch, the fitted model's wide edge at fs_hot 85 C, and the blocks
+and the mode not built yet.
 
 ## 11. Model
 

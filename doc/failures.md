@@ -374,3 +374,58 @@ in ngspice on the kit's models; the run that gave each is named.
   locked row's `out_of_reach` as the path of an attempt's record and reports "there is no file attempt 1: ...";
   the locked entries are text. Not mended here (the locked file changes only at a review of the plan): the row
   stays an open item with its best figures.
+
+## Fourth revision: the amplifier (tournel_amp)
+
+Figures by the amp bench (double injection in an integrator with amplifier 3's load) and cmloop, `signoff sim
+signoff/tournel.toml amp cmloop` at the five corners, on the schematic unless "drawn" is said; 2026-12-25.
+
+- **The study's direction C failed the CM margin.** With 19 output cells, the CMFB's 0.3 pF Miller capacitor and
+  three transimpedance cells, integrator 3's CM margin read 42.5 deg at ss_cold and 47.2 at tt, against the locked
+  50. Cause: the Miller capacitor is not the CM loop's dominant pole; a larger one brings the cmd/cmo pole and its
+  right-half-plane zero down into the loop. Integrator 3 at ss_cold: 0.6 pF 36.6 deg, 0.5 pF 37.9, 0.2 pF 46.7,
+  0.15 pF 49.6, 0.1 pF 52.9 (54.7 with five transimpedance cells), 0.067 pF with five cells 55.9, 0.05 pF 55.1;
+  with none the loop crosses at 470 to 810 MHz with no margin. A triode NMOS (2/0.5, gate on vdda) in series with
+  0.1 or 0.2 pF as a nulling resistor made the loop cross at 330 to 590 MHz with 11 to 39 deg at tt, ff_hot and
+  fs_hot. A second CM transconductor cell a side gained under 1 deg. Fix: 0.067 pF and five transimpedance cells.
+- **DC gain at fs_hot, first attempt: a stage 2 of four L = 1 cells** (with three: 47.7 dB): 49.8 dB, but the DM
+  margin fell to 51.6 deg at sf_cold (74.5 with three), since stage 2's gates load v1.
+- **Second attempt: an L = 2 diode in place of an L = 1 one in stage 1's latch margin**, with 17 output cells for
+  the current: 49.2 dB at fs_hot; 47.9 deg at sf_cold, crossing at 30.8 MHz at ff_hot.
+- **Third attempt: ten L = 1 input cells and a stage 2 of four L = 1 cells**: 50.5 dB at fs_hot; 52.2 deg at tt.
+  With ten input cells and a stage 2 of three, 48.5 dB and 74.2 deg (ff_hot); with eighteen output cells in
+  place of nineteen, 48.3 dB, 426 uA at tt.
+- **The drawn loop crossed at half the schematic's.** That last amplifier drawn: 22.7 MHz at tt and 19.6 at ff_hot
+  against 41.2 and 35.8 on the schematic, and 61.4 deg at ff_hot. Cause: the wiring on v2, 865 fF a side against
+  a 4 pF feedforward MIM, cuts the MIM's share of v2 (the fast path) and the crossing sits where the loop gain is
+  flat, -1 to -2 dB an octave. On the schematic 680 fF more on v2 gave 31.5 MHz and 57.8 deg at tt; 400 fF more on
+  v1 gave 50.7 MHz and 91.5 deg, as it moves the frequency where the slow path (stages 1 and 2) cancels the MIM's
+  path away from the crossing. Fix, each step drawn: two-finger cells, which halve the devices and their straps
+  (v2 625 fF, v1 268 fF: 28.2 MHz at tt, 24.0 at ff_hot); stage 2 at two thirds, two input cells and eight diode
+  and eight cross L = 2 fingers (45.3 and 37.8 MHz, 91.2 deg, but 58.1 dB at tt); a 5 pF MIM (48.3 and 41.0 MHz;
+  3.2 pF gave 24.3 MHz and 52.2 deg at tt); the gain back with an L = 8 margin diode in stage 2 and an L = 2 diode
+  in stage 1's margin: 46.4 MHz at tt, 38.8 at ff_hot, 51.3 dB at fs_hot, 90.8 to 95.9 deg, 406 uA at tt. The
+  layout shrank from 49,351 to 36,678 um^2.
+- **The loop still encircles -1 twice.** With the MIM feeding an in-phase node, T keeps its two right-half-plane
+  poles: the drawn amplifier prints 1.6 to 1.8 half turns of 1 + T to 10 GHz (about 2, the sweep ends before the
+  last turn closes) and 11.1 to 24.3 dB of loop gain at its 180 deg crossings. amp_gain_at_180 stays open with
+  that figure and reason; the study found no structure with the MIM that meets it.
+- **Wake-up under mismatch still over the 1.0 us aimed at** with that amplifier (run S5, `make signoff` of
+  2026-12-25 on it): mean + 3 sigma of 20 samples 1.075 (tt), 1.240 (ss_cold) and 1.016 us (fs_hot), though the
+  latest sample woke at 0.852, 0.972 and 0.789 us. Cause: the samples split between a wake-up at the release
+  (0.29 to 0.37 us), where the offsets' step stays within 5 mV, and one 0.4 to 0.6 us later, where it rings down on
+  the complex poles, so sigma is large (0.17 to 0.20 us); stage 1's input and load cells (l1: an NMOS of 0.5 um^2)
+  set the offsets. Three attempts, each drawn:
+  1. that amplifier (run S5): 1.075, 1.240 and 1.016 us.
+  2. stage 1's loads at L = 2 with twice l1's widths (a cell l2w, four times l1's area): 0.971 us at ss_cold
+     (`signoff sim signoff/tournel.toml wakeup --corner ss_cold`); not run at the other corners.
+  3. stage 1's inputs in l2w too (run S6, `make signoff` of 2026-12-25 on it): 0.802 (tt), 0.893 (ss_cold) and
+     0.800 us (fs_hot), met, with 47.9 MHz at tt and 51.3 dB at fs_hot; but integrator 2's CM step then settled in
+     499.6 ns at fs_hot against 250 (110 to 195 ns at the other corners, ending 21 mV under VCM), and the model's
+     fit of the amplifier's y21 over 4 MHz found no inverting zero (g/wz -1.07e-9 s), so model_edge and the wide
+     row gave no value and the planted resistor fault could catch nothing. l2w trips 2 (ff_hot) to 39 mV (ss_cold)
+     below l1 on each corner's vdda, so stage 1 sits below stage 2's trip; how that slows integrator 2's CM step,
+     and which term of y21 the fit lost, was not traced.
+  Not taken: the amplifier stays on attempt 1, and wakeup_mismatch_aim stays open with its figures. An l2w of
+  l1's trip (Wp/Wn near 9.7 at L = 2 trips within 3 mV of the unit at tt, but -8 to +25 mV over the corners) and a
+  fit that takes stage 1's pole are the next steps.
