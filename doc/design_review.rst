@@ -80,7 +80,7 @@ figures only.
      - medium
      - short benches, faults on short rows
      - ``.ci/run`` prints its wall and CPU time
-     - run S4's ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1673 s wall and 188 CPU-minutes on 8 cores; run S7's channel rows took 1426 s of ``make signoff`` (the revised amplifier has 189 devices)
+     - ``.ci/run`` on a clean clone of the revised channel beside a copy of the shared plan, with an empty HOME (2026-12-25, the sources of run S7), passed in 2423 s wall and 256 CPU-minutes on 8 cores: over the 30 minutes aimed at (run S4: 1673 s); open, the cause not yet traced
    * - F10
      - the passband edge cannot hold at the RC-extreme corners
      - high
@@ -236,7 +236,7 @@ figures only.
      - medium
      - the bias bench's second, late-reference channel dropped (lateref has it); nodes saved only where measured
      - ``.ci/run`` prints its wall and CPU time
-     - run S4's ``.ci/run`` on a clean clone beside a copy of the shared plan, with an empty HOME, passed in 1673 s wall and 188 CPU-minutes on 8 cores, within the 30 minutes aimed at; the wide figures are not built
+     - ``.ci/run`` on the revised channel 2423 s wall (run S4's 1673 s); the wide figures are not built
    * - W5
      - a C2 half's smallest unit on the 5 nm grid steps 5.0008 %
      - medium (wide mode)
@@ -265,7 +265,7 @@ figures only.
      - medium
      - a short deck for the bias row, the configurations' runs sharing the cores, CI time replayed before drawing
      - ``.ci/run``'s printed time
-     - not built (the three configurations); run S4's ``.ci/run`` 1673 s wall; the three configurations not written
+     - not built (the three configurations); ``.ci/run`` 2423 s wall on the revised channel, already over the 30 minutes; the three configurations not written
    * - G4
      - the mode-change row cannot see a differential step with zero input and no mismatch
      - high (wide mode)

@@ -93,7 +93,7 @@ make test
 
 `make test` runs the Python tests (pytest), draws the amplifier (`make layout`), runs `signoff run` on both
 configurations in `signoff/` (the drawn amplifier's configuration judges its CMFB margin on the extraction), the model's records (`make records`) and writes a datasheet from that
-run into `build/datasheet/` (`.ci/run` on a clean clone with an empty HOME, run S4: 1673 s wall, 188 CPU-minutes on 8 cores). **Only a last line of SIGNOFF PASS is signed
+run into `build/datasheet/` (`.ci/run` on a clean clone with an empty HOME of 2026-12-25 on the revised amplifier: 2423 s wall and 256 CPU-minutes on 8 cores, over the 30 minutes aimed at; run S4: 1673 s). **Only a last line of SIGNOFF PASS is signed
 off**; SIGNOFF OPEN means that everything that failed is on `signoff/pending`. CI runs `.ci/run`, which checks for
 the tools, installs the Python packages, prints `signoff/pending` and its own time, and calls `make test`.
 

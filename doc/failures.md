@@ -429,3 +429,6 @@ signoff/tournel.toml amp cmloop` at the five corners, on the schematic unless "d
   Not taken: the amplifier stays on attempt 1, and wakeup_mismatch_aim stays open with its figures. An l2w of
   l1's trip (Wp/Wn near 9.7 at L = 2 trips within 3 mV of the unit at tt, but -8 to +25 mV over the corners) and a
   fit that takes stage 1's pole are the next steps.
+- **CI over its 30 minutes.** `.ci/run` on a clean clone of the revised channel with an empty HOME (2026-12-25)
+  passed in 2423 s wall and 256 CPU-minutes on 8 cores, against run S4's 1673 s and 188; `make signoff`'s channel
+  rows took 1426 s in run S7 and the planted faults 254 s in CI (198 in run S7). Not traced or mended here.
