@@ -120,5 +120,5 @@ xti3 cmd cmo vdda vss tournel_amp_unit
 xti4 cmd cmo vdda vss tournel_amp_unit
 xrfn0 cmo vdda cmd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l = 4: weak where vdda is high (cold), cm loop gain 20 to 37 db
 xrfp0 cmo vss cmd vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xccc cmo cmd sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 $ 0.067 pf: a larger one costs cm margin (0.5 pf: 37.9 deg at ss_cold), none lets the loop ring near 600 mhz
+xccc cmo cmd sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 $ 0.067 pf: on an earlier cut 0.5 pf read 37.9 deg at ss_cold against 55.9, and none left the loop unstable near 600 mhz
 .ends tournel_amp
