@@ -42,8 +42,8 @@ now brought up to that run), the drawn amplifier's **SIGNOFF PASS**.
 |---|---|---|---|---|
 | passband edge after trim, -40 / 85 C | 0.94 to 1.06 MHz | 1.000 / 0.964 | 0.869 (ss_cold 85 C), 1.101 (ff_hot -40 C) | met at tt, sf_cold, fs_hot; out of reach at ss_cold and ff_hot (trim range) |
 | passband ripple, -40 / 85 C | <= 0.6 dB | 0.556 / 0.545 | 0.576 (fs_hot 85 C) | met |
-| output CM - VCM | +/-40 mV | 0.29 | -1.49 (fs_hot) | met |
-| output CM - VCM, mean +/- 3 sigma of 40 samples | +/-40 mV | -20.3 / +25.5 | -21.6 (fs_hot) / +27.0 (sf_cold) | met |
+| output CM - VCM, zero differential input | +/-40 mV | 0.29 | -1.49 (fs_hot) | met |
+| output CM - VCM, zero differential input, mean +/- 3 sigma of 40 samples | +/-40 mV | -20.3 / +25.5 | -21.6 (fs_hot) / +27.0 (sf_cold) | met |
 | each integrator's CM gain, CMFB active | <= -6 dB | -22.0 | -20.6 (ff_hot) | met |
 | each integrator's CM loop phase margin | >= 50 deg | 64.7 | 60.6 (ss_cold) | met |
 | amplifier DM phase margin in its integrator (double injection) | >= 50 deg | 92.4 | 90.8 (sf_cold) | met |
@@ -61,6 +61,9 @@ now brought up to that run), the drawn amplifier's **SIGNOFF PASS**.
 | logic routing DRC, antenna and unrouted nets | 0 | 0 | | met |
 | HD3, 200 kHz, 0.8 Vpp (stretch) | <= -50 dBc | -75.4 | -66.7 (fs_hot) | met |
 | output noise 10 kHz to 1 MHz (stretch) | <= 150 uVrms | 101.7 | 123.5 (fs_hot) | met |
+
+A large output signal lowers the mean output common mode, because the inverter detectors rectify it; no bench of
+the channel's measures the output common mode under signal.
 
 The project's own rows in the same run, the amplifier's revision first. Met: DC gain 51.3 dB at worst (fs_hot)
 against 50; DM margin 90.8 deg at worst against 60; the DM loop crossing 38.8 (ff_hot) to 56.2 MHz, 2.04 to 2.38

@@ -11,7 +11,7 @@ Tags: *extracted*, the amplifier from its layout (capacitance only) and the othe
 |---|---|---|
 | inp, inn | input | differential input, at VCM; 1 kohm differential source in the bench |
 | outp, outn | output | differential output; 2 pF and 20 kohm to VCM a side in the bench |
-| vcm | output | CM set point, trip voltage of a replica inverter on vdda; buffer it off chip |
+| vcm | output | CM set point, trip voltage of a replica inverter on vdda; buffer it off chip. Pulled to vss in power-down; the source's common mode and the loads' return must follow it, because a level held at the enabled VCM drives current into inp, inn, outp and outn while EN is low |
 | iref | input | 10 uA reference current, flowing into the pin from a source above it |
 | en | input | enable, high active; low is power-down, integrating capacitors shorted |
 | trim0, trim1, trim2 | input | static capacitor trim, code = 4 trim2 + 2 trim1 + trim0; 3 is nominal |
@@ -20,7 +20,7 @@ Tags: *extracted*, the amplifier from its layout (capacitance only) and the othe
 
 ## Conditions
 
-Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C, RC high; ff_hot 1.98 V 85 C, RC low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C. The trim code is chosen at each process corner at 27 C and 1.8 V and then held. Source 1 kohm differential at VCM, 2 pF and 20 kohm to VCM on each output, 10 uA into iref.
+Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C, RC high; ff_hot 1.98 V 85 C, RC low; sf_cold 1.62 V -40 C; fs_hot 1.62 V 85 C. The trim code is chosen at each process corner at 27 C and 1.8 V and then held. Source 1 kohm differential at VCM, 2 pF and 20 kohm to VCM on each output, VCM buffered from the vcm pin, 10 uA into iref. The rows output_cm and output_cm_mismatch are at zero differential input. A large output signal lowers the mean output common mode, because the inverter detectors rectify it; no bench of the channel's measures the output common mode under signal.
 
 ## Rows of tournel
 
